@@ -1,0 +1,19 @@
+Divimo trim DAC, every signed code at zero input
+.include benches/fixture.spice
+.include circuits/core.spice
+.include circuits/divimo.spice
+vsupply vdd 0 {vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vcode -31 31 1
+let iout = i(vread)
+let ibias = -i(vprobe)
+wrdata dac_codes.dat iout ibias
+dc ifar -300n 300n 25n
+let iout = i(vread)
+let ibias = -i(vprobe)
+wrdata dac_slope.dat iout ibias
+.endc
+.end

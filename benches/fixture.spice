@@ -1,0 +1,43 @@
+.param iin=0 vctrl_error=0 code=0
+
+* electrode, randles cell returned to half supply
+vmid mid 0 {vdd/2}
+rsol mid cell 10k
+cdl cell in 1n
+rct cell in 1g
+ifar cell in {iin}
+
+* control voltage
+vctrl_source vctrl_set 0 {vdd/2+vctrl_error}
+rctrl vctrl_set vctrl 50k
+
+* readout virtual node
+vread read 0 {vdd/2}
+rread read out 10k
+cread out 0 2p
+
+* trim pins from a signed code, sign-magnitude, through 1 kohm
+vcode code 0 {code}
+btrim0 pin0 0 v={vdd}*(floor((abs(v(code))+0.5)/1)-2*floor((abs(v(code))+0.5)/2))
+btrim1 pin1 0 v={vdd}*(floor((abs(v(code))+0.5)/2)-2*floor((abs(v(code))+0.5)/4))
+btrim2 pin2 0 v={vdd}*(floor((abs(v(code))+0.5)/4)-2*floor((abs(v(code))+0.5)/8))
+btrim3 pin3 0 v={vdd}*(floor((abs(v(code))+0.5)/8)-2*floor((abs(v(code))+0.5)/16))
+btrim4 pin4 0 v={vdd}*(floor((abs(v(code))+0.5)/16)-2*floor((abs(v(code))+0.5)/32))
+btrim5 pin5 0 v={vdd}*(v(code) > -0.5 ? 1 : 0)
+rtrim0 pin0 trim0 1k
+rtrim1 pin1 trim1 1k
+rtrim2 pin2 trim2 1k
+rtrim3 pin3 trim3 1k
+rtrim4 pin4 trim4 1k
+rtrim5 pin5 trim5 1k
+
+xdut vdd 0 in out vctrl trim0 trim1 trim2 trim3 trim4 trim5 divimo
+
+* the beta multiplier also has an unstable operating point near twice its current,
+* which a dc solution can land on, so every analysis starts from the running state
+.nodeset v(xdut.nbias)=0.72 v(xdut.pbias)={vdd-0.95}
+
+* bias reference probe, a unit copy that loads nothing
+bprobe probe_gate 0 v=v(xdut.nbias)
+xprobe probe_drain probe_gate 0 0 sg13_hv_nmos w=4u l=20u
+vprobe probe_drain 0 {vdd/2}

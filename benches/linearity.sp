@@ -1,0 +1,16 @@
+Divimo linearity, both directions
+.include benches/fixture.spice
+.include circuits/core.spice
+.include circuits/divimo.spice
+vsupply vdd 0 {vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc ifar -300n 300n 25n
+let iout = i(vread)
+let ibias = -i(vprobe)
+let vin = v(in)
+wrdata linearity.dat iout ibias vin
+.endc
+.end

@@ -1,0 +1,139 @@
+import os
+import sys
+
+import numpy as np
+
+from .corners import expected
+from .dac import CODES, dac_figures
+from .errors import MeasurementError
+from .guard import check_alive
+from .report import print_figures
+from .spicedata import read_table
+from .transfer import transfer_figures
+
+NOMINAL_DB = 20 * np.log10(30)
+
+
+def folder():
+    path = os.environ.get("SIGNOFF_DIR")
+    if not path:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return path
+
+
+def alive_bias(ibias):
+    ibias_na = float(np.min(ibias)) * 1e9
+    check_alive("ibias_na", ibias_na, expected("ibias_na"))
+    return ibias_na
+
+
+def linearity(path):
+    table = read_table(os.path.join(path, "linearity.dat"), ["i-sweep", "iout", "ibias"], rows=25)
+    ibias_na = alive_bias(table["ibias"])
+    figures = transfer_figures(table["i-sweep"], table["iout"])
+    check_alive("slope", min(figures["slope_source"], figures["slope_sink"]), expected("slope"))
+    del figures["least_output_pa"]
+    figures["ibias_na"] = ibias_na
+    return figures
+
+
+def dac(path):
+    codes = read_table(os.path.join(path, "dac_codes.dat"), ["v-sweep", "iout", "ibias"], rows=len(CODES))
+    if not np.allclose(codes["v-sweep"], CODES, atol=1e-6):
+        raise MeasurementError("code sweep does not run -31..31")
+    sweep = read_table(os.path.join(path, "dac_slope.dat"), ["i-sweep", "iout", "ibias"], rows=25)
+    ibias_na = alive_bias(np.concatenate([codes["ibias"], sweep["ibias"]]))
+    transfer = transfer_figures(sweep["i-sweep"], sweep["iout"])
+    slope = min(transfer["slope_source"], transfer["slope_sink"])
+    check_alive("slope", slope, expected("slope"))
+    figures = dac_figures(codes["iout"], slope)
+    check_alive("span_na", figures["span_na"], expected("span_na"))
+    figures["ibias_na"] = ibias_na
+    figures["offset_untrimmed_na"] = figures["offset_untrimmed_pa"] / 1e3 / slope
+    return figures
+
+
+def mean_over_time(time, value):
+    if time.size < 2 or not time[-1] > time[0]:
+        raise MeasurementError("averaging window holds fewer than two points")
+    area = np.sum((value[1:] + value[:-1]) * np.diff(time)) / 2
+    return float(area / (time[-1] - time[0]))
+
+
+def settle_time(time, current, start, band=0.02):
+    """Time after start at which current last leaves a band around its final value, floored at 0."""
+    final = current[-1]
+    outside = np.nonzero(np.abs(current - final) > band * abs(final))[0]
+    if final <= 0:
+        raise MeasurementError("reference current is zero at the end of the run")
+    if outside.size == 0:
+        return 0.0
+    return max(0.0, time[min(outside[-1] + 1, time.size - 1)] - start)
+
+
+def startup(path):
+    table = read_table(os.path.join(path, "startup.dat"), ["time", "ibias_ramp", "ibias_on", "isupply", "ramp_us"])
+    ramp_us = float(table["ramp_us"][0])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    time = table["time"]
+    ramp_end = ramp_us * 1e-6
+    if time[-1] < ramp_end + 400e-6:
+        raise MeasurementError("transient ends too soon after the ramp")
+
+    ramped, on_state = table["ibias_ramp"], table["ibias_on"]
+    check_alive("ibias_na", on_state[-1] * 1e9, expected("ibias_na"))
+    window = time >= time[-1] - 100e-6
+    power = vdd * mean_over_time(time[window], table["isupply"][window])
+    return {
+        "bias_ratio": ramped[-1] / on_state[-1],
+        "settle_us": settle_time(time, ramped, ramp_end) * 1e6,
+        "power_uw": power * 1e6,
+        "ibias_na": ramped[-1] * 1e9,
+    }
+
+
+def settled(time, current, start, stop):
+    window = (time >= stop - 0.1 * (stop - start)) & (time <= stop)
+    if np.count_nonzero(window) < 3:
+        raise MeasurementError(f"too few points to settle {start:g} s to {stop:g} s")
+    return mean_over_time(time[window], current[window])
+
+
+def function(path, edges=(1.5e-3, 2.5e-3, 3.5e-3)):
+    table = read_table(os.path.join(path, "function.dat"), ["time", "iout", "ibias"])
+    time, current = table["time"], table["iout"]
+    if time[-1] < edges[-1] * 0.999:
+        raise MeasurementError("transient ends before the last step settles")
+    alive_bias(table["ibias"][time > 0.5e-3])
+    zero = settled(time, current, 0.5e-3, edges[0])
+    source = settled(time, current, edges[0], edges[1]) - zero
+    sink = zero - settled(time, current, edges[1], edges[2])
+    errors = []
+    for step in (source, sink):
+        if not step > 0:
+            raise MeasurementError(f"output step {step:g} A has the wrong sign, no attenuation")
+        errors.append(abs(20 * np.log10(300e-9 / step) - NOMINAL_DB))
+    return {
+        "attenuation_error_db": max(errors),
+        "function_source_db": 20 * np.log10(300e-9 / source),
+        "function_sink_db": 20 * np.log10(300e-9 / sink),
+    }
+
+
+BENCHES = {"linearity": linearity, "dac": dac, "startup": startup, "function": function}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m divimo.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        print_figures(BENCHES[argv[1]](folder()))
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

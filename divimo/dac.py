@@ -1,0 +1,56 @@
+import numbers
+
+import numpy as np
+
+from .errors import MeasurementError
+
+CODES = tuple(range(-31, 32))
+PINS = ("trim0", "trim1", "trim2", "trim3", "trim4", "trim5")
+
+
+def code_pins(code):
+    """Pin levels (0 or 1) for a signed trim code, trim5 being the sign.
+
+    Code 0 is driven as magnitude 0 with trim5 at 1.
+    """
+    if isinstance(code, bool) or not isinstance(code, numbers.Integral) or not -31 <= code <= 31:
+        raise MeasurementError(f"trim code {code!r} is not an integer in -31..31")
+    code = int(code)
+    magnitude = abs(code)
+    levels = {pin: (magnitude >> bit) & 1 for bit, pin in enumerate(PINS[:5])}
+    levels["trim5"] = 0 if code < 0 else 1
+    return levels
+
+
+def code_outputs(outputs):
+    outputs = np.asarray(outputs, dtype=float)
+    if outputs.shape != (len(CODES),):
+        raise MeasurementError(f"need {len(CODES)} outputs for codes -31..31, got shape {outputs.shape}")
+    if not np.all(np.isfinite(outputs)):
+        raise MeasurementError("DAC outputs contain NaN or infinity")
+    return outputs
+
+
+def dac_figures(outputs, slope):
+    """DAC figures from the zero-input output current (A) of every code, in order -31..31.
+
+    slope is the transfer slope measured in the same run and refers output steps to the input.
+    """
+    outputs = code_outputs(outputs)
+    if not slope > 0:
+        raise MeasurementError(f"slope {slope} is not positive, DAC cannot be referred to the input")
+
+    steps = np.diff(outputs)
+    return {
+        "monotonic": int(np.all(steps > 0)),
+        "step_max_na": float(np.max(steps)) / slope * 1e9,
+        "span_na": (outputs[-1] - outputs[0]) / slope * 1e9,
+        "offset_untrimmed_pa": outputs[CODES.index(0)] * 1e12,
+        "cover_margin_pa": min(outputs[-1], -outputs[0]) * 1e12,
+    }
+
+
+def trim_search(outputs):
+    """Code with the least |i_out| at zero input. Ties go to the smaller |code|, then to the positive code."""
+    outputs = code_outputs(outputs)
+    return min(CODES, key=lambda code: (abs(outputs[code + 31]), abs(code), -code))

@@ -1,0 +1,2 @@
+class MeasurementError(ValueError):
+    """Raised for unusable simulator output and for figures that must not be printed."""

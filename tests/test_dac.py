@@ -1,0 +1,114 @@
+import numpy as np
+import pytest
+
+from divimo import CODES, MeasurementError, code_pins, dac_figures, trim_search
+
+CODE = np.arange(-31, 32)
+SLOPE = 1 / 30
+
+
+def staircase(unit=10e-12, offset=0.0):
+    return offset + unit * CODE
+
+
+@pytest.mark.parametrize("code, pins", [
+    (-31, (1, 1, 1, 1, 1, 0)),
+    (-1, (1, 0, 0, 0, 0, 0)),
+    (0, (0, 0, 0, 0, 0, 1)),
+    (1, (1, 0, 0, 0, 0, 1)),
+    (16, (0, 0, 0, 0, 1, 1)),
+    (-18, (0, 1, 0, 0, 1, 0)),
+    (31, (1, 1, 1, 1, 1, 1)),
+])
+def test_code_pins(code, pins):
+    levels = code_pins(code)
+    assert tuple(levels[f"trim{bit}"] for bit in range(6)) == pins
+
+
+@pytest.mark.parametrize("code", [32, -32, 1.5, True])
+def test_code_pins_out_of_range(code):
+    with pytest.raises(MeasurementError):
+        code_pins(code)
+
+
+def test_code_list():
+    assert CODES[0] == -31 and CODES[-1] == 31 and len(CODES) == 63
+
+
+def test_ideal_staircase():
+    figures = dac_figures(staircase(offset=-40e-12), SLOPE)
+    assert figures["monotonic"] == 1
+    assert figures["step_max_na"] == pytest.approx(0.3, rel=1e-9)
+    assert figures["span_na"] == pytest.approx(62 * 0.3, rel=1e-9)
+    assert figures["offset_untrimmed_pa"] == pytest.approx(-40, rel=1e-9)
+    assert figures["cover_margin_pa"] == pytest.approx(310 - 40, rel=1e-9)
+
+
+@pytest.mark.parametrize("offset, margin", [(60e-12, 250), (-80e-12, 230), (-400e-12, -90)],
+                         ids=["negative side worse", "positive side worse", "out of range"])
+def test_cover_margin(offset, margin):
+    assert dac_figures(staircase(offset=offset), SLOPE)["cover_margin_pa"] == pytest.approx(margin)
+
+
+@pytest.mark.parametrize("step", [0, 61], ids=["first", "last"])
+def test_step_max(step):
+    outputs = staircase()
+    outputs[step + 1:] += 25e-12
+    figures = dac_figures(outputs, SLOPE)
+    assert figures["step_max_na"] == pytest.approx(35e-12 / SLOPE * 1e9)
+    assert figures["monotonic"] == 1
+
+
+def test_step_max_ignores_backward_step():
+    outputs = staircase()
+    outputs[40:] -= 60e-12
+    figures = dac_figures(outputs, SLOPE)
+    assert figures["step_max_na"] == pytest.approx(0.3)
+    assert figures["monotonic"] == 0
+
+
+@pytest.mark.parametrize("fault", ["backward step", "equal step", "flat"])
+def test_not_monotonic(fault):
+    outputs = staircase()
+    if fault == "backward step":
+        outputs[40:] -= 15e-12
+    elif fault == "equal step":
+        outputs[40:] -= 10e-12
+    else:
+        outputs = np.full(63, 3e-12)
+    assert dac_figures(outputs, SLOPE)["monotonic"] == 0
+
+
+def test_dead_dac_figures():
+    figures = dac_figures(np.full(63, 3e-12), SLOPE)
+    assert figures["step_max_na"] == 0
+    assert figures["span_na"] == 0
+    assert figures["cover_margin_pa"] == pytest.approx(-3)
+
+
+@pytest.mark.parametrize("slope", [0.0, -SLOPE, float("nan")])
+def test_bad_slope_raises(slope):
+    with pytest.raises(MeasurementError, match="not positive"):
+        dac_figures(staircase(), slope)
+
+
+@pytest.mark.parametrize("outputs", [np.zeros(62), np.append(staircase()[:-1], np.nan)],
+                         ids=["short", "nan"])
+def test_bad_outputs_raise(outputs):
+    with pytest.raises(MeasurementError):
+        dac_figures(outputs, SLOPE)
+
+
+@pytest.mark.parametrize("offset, best", [(73e-12, -7), (-73e-12, 7), (-4e-12, 0)])
+def test_trim_search(offset, best):
+    assert trim_search(staircase(offset=offset)) == best
+
+
+def test_trim_search_ties():
+    outputs = np.full(63, 50e-12)
+    outputs[CODE == -3] = 2e-12
+    outputs[CODE == 5] = -2e-12
+    assert trim_search(outputs) == -3
+
+    outputs[CODE == 3] = -2e-12
+    assert trim_search(outputs) == 3
