@@ -8,7 +8,7 @@ xmk secout nbias vss vss sg13_hv_nmos w=21u l=120u         ; secout sink, 0.88 b
 xms vdd vctrl secout vss sg13_hv_nmos w=4u l=40u           ; shunt, one unit
 xmba out vctrl secout vss sg13_hv_nmos w=4u l=40u          ; bridging, two units, 2/3 of the split
 xmbb out vctrl secout vss sg13_hv_nmos w=4u l=40u
-xmn fold nbias vss vss sg13_hv_nmos w=10.81u l=120u         ; class a reference, 0.42 bias units
+xmn fold nbias vss vss sg13_hv_nmos w=10.85u l=120u         ; class a reference, 0.42 bias units
 xda fold fold vdd vdd sg13_hv_pmos w=2.5u l=120u
 xma out fold vdd vdd sg13_hv_pmos w=2.5u l=120u            ; class a source
 cw_sec secout vss 20f

@@ -82,18 +82,23 @@ def startup(path):
 
     ramped, on_state = table["ibias_ramp"], table["ibias_on"]
     check_alive("ibias_na", on_state[-1] * 1e9, expected("ibias_na"))
-    window = time >= time[-1] - 100e-6
-    power = vdd * mean_over_time(time[window], table["isupply"][window])
-    return {
+    figures = {
         "bias_ratio": ramped[-1] / on_state[-1],
         "settle_us": settle_time(time, ramped, ramp_end) * 1e6,
-        "power_uw": power * 1e6,
         "ibias_na": ramped[-1] * 1e9,
     }
 
+    # power is only meaningful once the ramped copy runs, so a dead start prints none
+    if ramped[-1] * 1e9 >= expected("ibias_na") / 2:
+        window = time >= time[-1] - 100e-6
+        figures["power_uw"] = vdd * mean_over_time(time[window], table["isupply"][window]) * 1e6
+    else:
+        print("error: the ramped copy did not start, no power figure", file=sys.stderr)
+    return figures
+
 
 def settled(time, current, start, stop):
-    window = (time >= stop - 0.1 * (stop - start)) & (time <= stop)
+    window = (time >= stop - 0.1 * (stop - start)) & (time < stop)
     if np.count_nonzero(window) < 3:
         raise MeasurementError(f"too few points to settle {start:g} s to {stop:g} s")
     return mean_over_time(time[window], current[window])

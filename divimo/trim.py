@@ -48,6 +48,8 @@ def simulate(path, name, header, analysis):
     with open(deck, "w") as handle:
         handle.write(f"* divimo trim, {name}\n{header}")
         handle.writelines(f".include {include}\n" for include in includes)
+        # the fixture holds defaults, so the corner's own parameters are given again after it
+        handle.writelines(line + "\n" for line in header.splitlines() if line.startswith(".param"))
         handle.write("vsupply vdd 0 {vdd}\n" + analysis + ".end\n")
     log = os.path.join(path, f"{name}.log")
     with open(log, "w") as output:

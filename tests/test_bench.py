@@ -1,0 +1,151 @@
+import math
+
+import numpy as np
+import pytest
+
+from divimo import MeasurementError, bench, trim
+from divimo.corners import expected
+
+SWEEP = 25e-9 * np.arange(-12, 13)
+
+
+def write_table(path, names, columns):
+    rows = np.column_stack(columns)
+    lines = [" " + " ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture
+def typical(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
+
+
+def test_expected_needs_a_known_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit_corner")
+    with pytest.raises(MeasurementError):
+        expected("ibias_na")
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    with pytest.raises(MeasurementError):
+        expected("ibias_na")
+
+
+def test_linearity_from_file(tmp_path, typical):
+    write_table(tmp_path / "linearity.dat", ["i-sweep", "iout", "ibias", "vin"],
+                [SWEEP, SWEEP / 30 + 5e-12, np.full(25, 250e-9), np.full(25, 2.2)])
+    figures = bench.linearity(str(tmp_path))
+    assert figures["attenuation_source_db"] == pytest.approx(29.5424, abs=1e-3)
+    assert figures["ibias_na"] == pytest.approx(250)
+
+
+def test_linearity_dead_bias_fails(tmp_path, typical):
+    write_table(tmp_path / "linearity.dat", ["i-sweep", "iout", "ibias"],
+                [SWEEP, SWEEP / 30, np.full(25, 100e-9)])
+    with pytest.raises(MeasurementError, match="dead"):
+        bench.linearity(str(tmp_path))
+
+
+def test_linearity_flat_transfer_fails(tmp_path, typical):
+    # a slope of 1/100 is well below half of 1/30
+    write_table(tmp_path / "linearity.dat", ["i-sweep", "iout", "ibias"],
+                [SWEEP, SWEEP / 100, np.full(25, 250e-9)])
+    with pytest.raises(MeasurementError):
+        bench.linearity(str(tmp_path))
+
+
+def test_dac_from_files(tmp_path, typical):
+    codes = np.arange(-31, 32)
+    write_table(tmp_path / "dac_codes.dat", ["v-sweep", "iout", "ibias"],
+                [codes, (codes * 1.2e-9 + 3e-9) / 30, np.full(63, 250e-9)])
+    write_table(tmp_path / "dac_slope.dat", ["i-sweep", "iout", "ibias"],
+                [SWEEP, SWEEP / 30 + 1e-10, np.full(25, 250e-9)])
+    figures = bench.dac(str(tmp_path))
+    assert figures["monotonic"] == 1
+    assert figures["step_max_na"] == pytest.approx(1.2, rel=1e-6)
+    assert figures["offset_untrimmed_na"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["cover_margin_pa"] == pytest.approx((31 * 1.2 - 3) / 30 * 1e3, rel=1e-6)
+
+
+def test_dac_dead_span_fails(tmp_path, typical):
+    codes = np.arange(-31, 32)
+    write_table(tmp_path / "dac_codes.dat", ["v-sweep", "iout", "ibias"],
+                [codes, codes * 1e-13, np.full(63, 250e-9)])
+    write_table(tmp_path / "dac_slope.dat", ["i-sweep", "iout", "ibias"],
+                [SWEEP, SWEEP / 30, np.full(25, 250e-9)])
+    with pytest.raises(MeasurementError, match="span"):
+        bench.dac(str(tmp_path))
+
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 200e-6, 2001)
+    current = 250e-9 * (1 - np.exp(-time / 10e-6))
+    # within 2 % after ln(50) time constants
+    assert bench.settle_time(time, current, 0.0) * 1e6 == pytest.approx(10 * math.log(50), abs=0.2)
+    assert bench.settle_time(time, current, 100e-6) == 0.0
+
+
+def test_mean_over_time_of_a_ramp():
+    time = np.linspace(0, 1, 11)
+    assert bench.mean_over_time(time, 4 * time) == pytest.approx(2.0)
+    with pytest.raises(MeasurementError):
+        bench.mean_over_time(time[:1], time[:1])
+
+
+def startup_table(path, ramped_final, on_final=250e-9, ramp_us=1.0):
+    time = np.linspace(0, 700e-6, 701)
+    ramped = ramped_final * (1 - np.exp(-time / 10e-6))
+    write_table(path / "startup.dat", ["time", "ibias_ramp", "ibias_on", "isupply", "ramp_us"],
+                [time, ramped, np.full(time.size, on_final), np.full(time.size, 4e-6), np.full(time.size, ramp_us)])
+
+
+def test_startup_figures(tmp_path, typical, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    startup_table(tmp_path, 250e-9)
+    figures = bench.startup(str(tmp_path))
+    assert figures["bias_ratio"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["power_uw"] == pytest.approx(13.2)
+
+
+def test_startup_dead_ramp_prints_no_power(tmp_path, typical, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    startup_table(tmp_path, 1e-12)
+    figures = bench.startup(str(tmp_path))
+    assert figures["bias_ratio"] < 1e-3
+    assert "power_uw" not in figures
+
+
+def function_table(path, gain_source, gain_sink, offset=20e-12):
+    time = np.linspace(0, 3.5e-3, 3501)
+    step = np.where(time < 1.5e-3, 0.0, np.where(time < 2.5e-3, 300e-9, -300e-9))
+    gain = np.where(step >= 0, gain_source, gain_sink)
+    write_table(path / "function.dat", ["time", "iout", "ibias"],
+                [time, offset + gain * step, np.full(time.size, 250e-9)])
+
+
+def test_function_exact_and_unequal_directions(tmp_path, typical):
+    function_table(tmp_path, 1 / 30, 1 / 30)
+    assert bench.function(str(tmp_path))["attenuation_error_db"] == pytest.approx(0, abs=1e-6)
+
+    # the worse direction is picked whichever side it is on
+    function_table(tmp_path, 1 / 15, 1 / 30)
+    assert bench.function(str(tmp_path))["attenuation_error_db"] == pytest.approx(6.0206, abs=1e-3)
+    function_table(tmp_path, 1 / 30, 1 / 15)
+    assert bench.function(str(tmp_path))["attenuation_error_db"] == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_function_inverted_fails(tmp_path, typical):
+    function_table(tmp_path, -1 / 30, -1 / 30)
+    with pytest.raises(MeasurementError, match="wrong sign"):
+        bench.function(str(tmp_path))
+
+
+def test_function_missing_file_fails(tmp_path, typical):
+    with pytest.raises(MeasurementError):
+        bench.function(str(tmp_path))
+
+
+def test_trim_temperature_line():
+    header = ".lib models.lib mos_tt\n.temp 70\n.param vdd=3.3\n"
+    assert ".temp 27\n" in trim.at_temperature(header, 27)
+    assert ".temp 70" not in trim.at_temperature(header, 27)
+    with pytest.raises(MeasurementError):
+        trim.at_temperature(".param vdd=3.3\n", 27)
