@@ -123,13 +123,19 @@ Node voltages
 The transconductor ``xmt`` is a PMOS with its source on vdd and its gate on
 ``firstout``, so it keeps at least 0.9 V of gate drive at every corner. The
 table lists the operating point of the core testbench
-(``benches/blocks/core_tb.sp``, schematic, zero input, 250 nA bias stand-in).
+(``benches/blocks/core_tb.sp`` run by ``make crossings``, schematic, zero
+input, 250 nA bias stand-in).
 
-==========  ===========  ==========  =========  ===========  ==========
-Corner      in           copy        tail       firstout     secout
-==========  ===========  ==========  =========  ===========  ==========
-typical     see note     see note    see note   see note     see note
-==========  ===========  ==========  =========  ===========  ==========
+===========  ======  ======  ======  ========  ======
+Corner       in      copy    tail    firstout  secout
+===========  ======  ======  ======  ========  ======
+typical      2.216   0.795   0.725   2.190     0.774
+slow_cold    1.848   0.618   0.550   1.823     0.598
+fast_hot     2.592   0.988   0.912   2.564     0.966
+===========  ======  ======  ======  ========  ======
+
+All values are in volts. The tail sink keeps 0.55 V at slow_cold, and the
+transconductor keeps more than 1 V between its source and gate.
 
 Testbenches
 -----------
@@ -164,3 +170,15 @@ span is below half of the value expected at its corner
 (``divimo/corners.py``). Block testbenches for the bias, the trim DAC and the
 core live in ``benches/blocks`` and run at the corner crossings with
 ``make crossings``.
+
+Corner crossings
+----------------
+
+``make crossings`` ran the bias, trim DAC and core testbenches at the three
+corners and at nine crossings: sf and fs, tt at 3.0 and 3.6 V, slow at 70 C,
+fast at 0 C, fast and hot at 3.0 V, and the passives at the corner opposite
+the transistors. Every block started and worked at each of them
+(``runs/crossings.txt``, schematic). The unit current ran from 208 to 317 nA,
+``I_DREF`` from 92 to 121 nA, the LSB from 1.21 to 1.22 nA with ``I_DREF``
+held at 100 nA, the core attenuation from 29.51 to 29.57 dB, and the
+untrimmed core offset stayed within 95 pA at the output.
