@@ -33,7 +33,7 @@ design are in [doc/design_notes.rst](doc/design_notes.rst).
 
 ## Results
 
-Every figure below comes from the schematic, in the run `signoff run signoff/divimo.toml` of `.ci/run` (typical, slow_cold and fast_hot corners, 30 fixed-seed mismatch samples at typical). No block is drawn yet, so no figure is from an extracted layout. The worst value over the corners, the `vctrl` points and the samples is shown. The verdict of that run is `SIGNOFF OPEN`, because the model row is open.
+Every figure below comes from the schematic, in the run `signoff run signoff/divimo.toml` of `.ci/run` (typical, slow_cold and fast_hot corners, 30 fixed-seed mismatch samples at typical). No block is drawn yet, so no figure is from an extracted layout. The worst value over the corners, the `vctrl` points and the samples is shown. The verdict of that run is `SIGNOFF OPEN`, because the model row is open. In the same run the untrimmed input offset has a sigma of 13.2 nA and lies within +-24.3 nA over the 30 samples of the dac testbench.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -63,7 +63,7 @@ Every figure below comes from the schematic, in the run `signoff run signoff/div
 | Least output, vctrl +-10 mV (project row) | at least 500 | 797.36 | pA | typical temp=70 vctrl_error=-0.01 | met, schematic |
 | DAC covers offset, vctrl +-10 mV (project row) | at least 0 | 436.66 | pA | typical vctrl_error=0.01 sample 24 | met, schematic |
 
-Figures recorded outside CI, also from the schematic: the trim testbench on 30 mismatch samples gives at most 126 pA of offset at 70 C and 55 pA at 0 C with the 27 C code, and at least 704 pA at +-25 nA (`make trim-mismatch`, `runs/trim_mismatch.txt`). The untrimmed input offset has a sigma of 13.2 nA and lies within +-24.3 nA over the 30 samples of the dac testbench in the same CI run. The block testbenches work at all twelve corner crossings (`make crossings`, `runs/crossings.txt`).
+Figures recorded outside CI, also from the schematic: the trim testbench on 30 mismatch samples gives at most 126 pA of offset at 70 C and 55 pA at 0 C with the 27 C code, and at least 704 pA at +-25 nA (`make trim-mismatch`, `runs/trim_mismatch.txt`). The block testbenches work at all twelve corner crossings (`make crossings`, `runs/crossings.txt`).
 
 ## Set-up
 
