@@ -1,4 +1,5 @@
 .param iin=0 vctrl_error=0 code=0
+.option gmin=1e-15 abstol=1e-15
 
 * electrode, randles cell returned to half supply
 vmid mid 0 {vdd/2}

@@ -110,7 +110,7 @@ Pin        Direction  Level                    Function
 =========  =========  =======================  =============================================
 vdd        supply     3.0 to 3.6 V             analog supply
 vss        supply     0 V                      ground and substrate
-in         input      about vdd - 1.1 V        electrode current, positive into the pin
+in         input      about vdd - 0.9 V        electrode current, positive into the pin
 out        output     held at vdd/2 outside    attenuated current, positive out of the pin
 vctrl      input      vdd/2 +- 10 mV           level control, gate load only
 trim5      input      0 or vdd, static         trim sign, 1 adds current into in
@@ -129,9 +129,9 @@ input, 250 nA bias stand-in).
 ===========  ======  ======  ======  ========  ======
 Corner       in      copy    tail    firstout  secout
 ===========  ======  ======  ======  ========  ======
-typical      2.216   0.795   0.725   2.190     0.774
-slow_cold    1.848   0.618   0.550   1.823     0.598
-fast_hot     2.592   0.988   0.912   2.564     0.966
+typical      2.406   0.795   0.725   2.190     0.774
+slow_cold    2.031   0.618   0.550   1.823     0.598
+fast_hot     2.795   0.988   0.912   2.564     0.966
 ===========  ======  ======  ======  ========  ======
 
 All values are in volts. The tail sink keeps 0.55 V at slow_cold, and the
@@ -179,6 +179,6 @@ corners and at nine crossings: sf and fs, tt at 3.0 and 3.6 V, slow at 70 C,
 fast at 0 C, fast and hot at 3.0 V, and the passives at the corner opposite
 the transistors. Every block started and worked at each of them
 (``runs/crossings.txt``, schematic). The unit current ran from 208 to 317 nA,
-``I_DREF`` from 92 to 121 nA, the LSB from 1.21 to 1.22 nA with ``I_DREF``
+``I_DREF`` from 85 to 121 nA, the LSB from 1.21 to 1.22 nA with ``I_DREF``
 held at 100 nA, the core attenuation from 29.51 to 29.57 dB, and the
-untrimmed core offset stayed within 95 pA at the output.
+untrimmed core offset stayed within 111 pA at the output.

@@ -24,6 +24,14 @@ Offset drift of 154 pA over temperature
    0.15 V, where the identity holds. The trimmed offset is now at most 35 pA
    over temperature at every corner.
 
+Input resistance of 137 kOhm
+   The input node moved by 137 kOhm times the input current at typical
+   (linearity testbench of the CI run, schematic), against 100 kOhm in the
+   plan, because the 8/30 um input units ran at 0.3 V of overdrive. Units of
+   24/30 um raise the diode's gm, and the input resistance is now 81 to
+   90 kOhm over the three corners (core testbench). The random offset of the
+   input pair is unchanged, because gm and the gate area rose together.
+
 Bias
 ----
 

@@ -96,7 +96,7 @@ First review
      - The DAC reference is temperature flat (``I_DREF`` within 1 % over 0
        to 70 C). The DAC span moves by 0.64 % at typical.
      - project row dac_span_drift; ``make trim-mismatch`` records the trim
-       testbench on 30 samples at 0 and 70 C (worst 126 pA at 70 C).
+       testbench on 30 samples at 0 and 70 C (worst 106 pA at 70 C).
 
 Second review
 -------------

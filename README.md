@@ -63,7 +63,7 @@ Every figure below comes from the schematic, in the run `signoff run signoff/div
 | Least output, vctrl +-10 mV (project row) | at least 500 | 797.36 | pA | typical temp=70 vctrl_error=-0.01 | met, schematic |
 | DAC covers offset, vctrl +-10 mV (project row) | at least 0 | 436.66 | pA | typical vctrl_error=0.01 sample 24 | met, schematic |
 
-Figures recorded outside CI, also from the schematic: the trim testbench on 30 mismatch samples gives at most 126 pA of offset at 70 C and 55 pA at 0 C with the 27 C code, and at least 704 pA at +-25 nA (`make trim-mismatch`, `runs/trim_mismatch.txt`). The block testbenches work at all twelve corner crossings (`make crossings`, `runs/crossings.txt`).
+Figures recorded outside CI, also from the schematic: the trim testbench on 30 mismatch samples gives at most 106 pA of offset at 70 C and 65 pA at 0 C with the 27 C code, and at least 724 pA at +-25 nA (`make trim-mismatch`, `runs/trim_mismatch.txt`). The block testbenches work at all twelve corner crossings (`make crossings`, `runs/crossings.txt`).
 
 ## Set-up
 
