@@ -42,7 +42,7 @@ First review
        (pair units 24/48 um, output mirrors at L = 100 to 120 um). The
        measured random offset is 13.2 nA sigma at the input, above the 8.4 nA
        of the plan, and the DAC still covers the worst of 30 samples with
-       437 pA to spare at the output.
+       393 pA to spare at the output.
      - row dac_covers_offset (30 samples) and the untrimmed offset printed by
        the dac testbench.
    * - R4
@@ -50,7 +50,7 @@ First review
        less than 500 pA after offset.
      - serious
      - Curvature is below 0.07 %, and the least output at +-25 nA with the
-       27 C code is 797 pA or more on the nominal die at 0, 27 and 70 C.
+       27 C code is 800 pA or more on the nominal die at 0, 27 and 70 C.
      - row main_figure; ``make trim-mismatch`` records 30 samples.
    * - R5
      - A weak-inversion transconductor made the gain follow rppd and

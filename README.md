@@ -33,35 +33,35 @@ design are in [doc/design_notes.rst](doc/design_notes.rst).
 
 ## Results
 
-Every figure below comes from the schematic, in the run `signoff run signoff/divimo.toml` of `.ci/run` (typical, slow_cold and fast_hot corners, 30 fixed-seed mismatch samples at typical). No block is drawn yet, so no figure is from an extracted layout. The worst value over the corners, the `vctrl` points and the samples is shown. The verdict of that run is `SIGNOFF OPEN`, because the model row is open. In the same run the untrimmed input offset has a sigma of 13.2 nA and lies within +-24.3 nA over the 30 samples of the dac testbench.
+Every figure below comes from the schematic, in the run `signoff run signoff/divimo.toml` of `.ci/run` (typical, slow_cold and fast_hot corners, 30 fixed-seed mismatch samples at typical). No block is drawn yet, so no figure is from an extracted layout. The worst value over the corners, the `vctrl` points and the samples is shown. The verdict of that run is `SIGNOFF OPEN`, because the model row is open. In the same run the untrimmed input offset has a sigma of 13.2 nA and lies between -25.4 and +23.2 nA over the 30 samples of the dac testbench.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Attenuation, source, vctrl +-10 mV | at least 28, at most 31 | 29.563 | dB | fast_hot vctrl_error=0.01 | met, schematic |
-| Attenuation, sink, vctrl +-10 mV | at least 28, at most 31 | 29.538 | dB | fast_hot vctrl_error=0.01 | met, schematic |
-| Nonlinearity, source | at most 3 | 0.032273 | % | slow_cold | met, schematic |
-| Nonlinearity, sink | at most 3 | 0.06056 | % | slow_cold | met, schematic |
-| Source and sink difference | at most 1.5 | 0.045749 | dB | slow_cold | met, schematic |
-| Nonlinearity, source, typical (stretch) | at most 1 | 0.026005 | % | typical | met, schematic |
-| Nonlinearity, sink, typical (stretch) | at most 1 | 0.043757 | % | typical | met, schematic |
-| Offset after trim, 27 C | at most 50 | 22.151 | pA | fast_hot temp=27 | met, schematic |
-| Offset at 0 and 70 C, 27 C code | at most 150 | 34.596 | pA | typical temp=70 | met, schematic |
-| Offset at 0 and 70 C (stretch) | at most 50 | 34.596 | pA | typical temp=70 | met, schematic |
-| Least output at +-25 nA | at least 500 | 797.73 | pA | typical temp=70 | met, schematic |
+| Attenuation, source, vctrl +-10 mV | at least 28, at most 31 | 29.559 | dB | fast_hot vctrl_error=0.01 | met, schematic |
+| Attenuation, sink, vctrl +-10 mV | at least 28, at most 31 | 29.534 | dB | fast_hot vctrl_error=0.01 | met, schematic |
+| Nonlinearity, source | at most 3 | 0.032087 | % | slow_cold | met, schematic |
+| Nonlinearity, sink | at most 3 | 0.06054 | % | slow_cold | met, schematic |
+| Source and sink difference | at most 1.5 | 0.045607 | dB | slow_cold | met, schematic |
+| Nonlinearity, source, typical (stretch) | at most 1 | 0.025882 | % | typical | met, schematic |
+| Nonlinearity, sink, typical (stretch) | at most 1 | 0.043738 | % | typical | met, schematic |
+| Offset after trim, 27 C | at most 50 | 18.894 | pA | fast_hot temp=27 | met, schematic |
+| Offset at 0 and 70 C, 27 C code | at most 150 | 32.366 | pA | typical temp=70 | met, schematic |
+| Offset at 0 and 70 C (stretch) | at most 50 | 32.366 | pA | typical temp=70 | met, schematic |
+| Least output at +-25 nA | at least 500 | 800.33 | pA | typical temp=70 | met, schematic |
 | DAC monotonic, 30 samples | at least 1 | 1 |  | typical sample 1 | met, schematic |
-| DAC covers offset, 30 samples | at least 0 | 437.27 | pA | typical sample 24 | met, schematic |
-| Largest DAC step | at most 2 | 1.3774 | nA | fast_hot | met, schematic |
-| Largest DAC step, 30 samples | at most 2 | 1.793 | nA | typical sample 13 | met, schematic |
+| DAC covers offset, 30 samples | at least 0 | 392.8 | pA | typical sample 24 | met, schematic |
+| Largest DAC step | at most 2 | 1.3821 | nA | fast_hot | met, schematic |
+| Largest DAC step, 30 samples | at most 2 | 1.7924 | nA | typical sample 13 | met, schematic |
 | Power, typical | at most 70 | 13.261 | uW | typical | met, schematic |
 | Start-up, bias ratio | at least 0.95, at most 1.05 | 1 |  | typical supply_ramp_us=1 | met, schematic |
-| Start-up, settling | at most 100 | 66.923 | us | slow_cold supply_ramp_us=1 | met, schematic |
-| Function, typical | at most 1.5 | 0.031453 | dB | typical | met, schematic |
-| Function, every corner | at most 1.5 | 0.041716 | dB | slow_cold | met, schematic |
+| Start-up, settling | at most 100 | 65.499 | us | slow_cold supply_ramp_us=1 | met, schematic |
+| Function, typical | at most 1.5 | 0.021677 | dB | typical | met, schematic |
+| Function, every corner | at most 1.5 | 0.03183 | dB | slow_cold | met, schematic |
 | Model against transistors | at most 0.3 | none | dB |  | open, model not built |
-| DAC span drift (project row) | at most 10 | 0.87399 | % | slow_cold | met, schematic |
-| Offset after trim, vctrl +-10 mV (project row) | at most 50 | 22.567 | pA | fast_hot temp=27 vctrl_error=0.01 | met, schematic |
-| Least output, vctrl +-10 mV (project row) | at least 500 | 797.36 | pA | typical temp=70 vctrl_error=-0.01 | met, schematic |
-| DAC covers offset, vctrl +-10 mV (project row) | at least 0 | 436.66 | pA | typical vctrl_error=0.01 sample 24 | met, schematic |
+| DAC span drift (project row) | at most 10 | 0.87371 | % | slow_cold | met, schematic |
+| Offset after trim, vctrl +-10 mV (project row) | at most 50 | 19.36 | pA | fast_hot temp=27 vctrl_error=0.01 | met, schematic |
+| Least output, vctrl +-10 mV (project row) | at least 500 | 799.84 | pA | typical temp=70 vctrl_error=-0.01 | met, schematic |
+| DAC covers offset, vctrl +-10 mV (project row) | at least 0 | 392.1 | pA | typical vctrl_error=0.01 sample 24 | met, schematic |
 
 Figures recorded outside CI, also from the schematic: the trim testbench on 30 mismatch samples gives at most 106 pA of offset at 70 C and 65 pA at 0 C with the 27 C code, and at least 724 pA at +-25 nA (`make trim-mismatch`, `runs/trim_mismatch.txt`). The block testbenches work at all twelve corner crossings (`make crossings`, `runs/crossings.txt`).
 
