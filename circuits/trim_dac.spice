@@ -8,7 +8,7 @@ cw_dacref dacref vss 50f ; 250 um gate bus over reference and sources
 cw_ngate ngate vss 80f ; 400 um gate bus over sinks and standing sink
 
 * dump held near in
-xdump dump dump vdd vdd sg13_hv_pmos w=0.5u l=12u ; near 1.0 V source-gate over 50 to 130 nA, like the input diode
+xdump dump dump vdd vdd sg13_hv_pmos w=1.5u l=12u ; near 0.9 V source-gate over 50 to 130 nA, like the input diode
 xstand dump ngate vss vss sg13_hv_nmos w=150u l=2u ng=10 ; about 90 nA, covers the 37 nA swing, ratio uncritical
 cw_dump dump vss 40f ; 200 um bus to the steering cells
 

@@ -64,14 +64,16 @@ temperature and ``vctrl``.
 Every quiescent current is a mirror of the bias unit current. ``vctrl``
 reaches only gates: it sets the tail, ``copy`` and ``secout`` levels but no
 current. A 10 mV step of ``vctrl`` moves the untrimmed output offset by about
-1.3 pA (core testbench, typical, schematic).
+0.7 pA (dac testbench at typical with ``vctrl_error`` of -10, 0 and +10 mV,
+schematic).
 
 Bias and trim
 -------------
 
 The bias block is a beta multiplier on rppd (K = 4) with a static start-up
 branch. Its unit current ``I_U`` is 250 nA at typical, 208 nA at slow_cold
-and 317 nA at fast_hot. A second output sinks the DAC reference ``I_DREF``
+and 317 nA at fast_hot (bias testbench, ``runs/crossings.txt``, schematic).
+A second output sinks the DAC reference ``I_DREF``
 (about 100 nA) from ``dacref``. ``I_DREF`` is the sum of a constant-gm part
 and a threshold-referenced part on rppd, weighted so that it stays within 1 %
 over 0 to 70 C. The offset that the DAC cancels is of the form gm x dVt,
@@ -81,8 +83,10 @@ keeps the trimmed offset flat as well.
 The trim DAC is 6-bit sign-magnitude and binary weighted. 31 PMOS unit
 sources and 31 NMOS unit sinks, each a separate instance, run all the time
 and are steered either into ``in`` or into a dump node held near the level
-of ``in``. ``trim5`` set adds current into ``in``. The LSB is 1.21 nA at
-typical, referred to the input, because the DAC injects at the input node.
+of ``in``, within 0.11 V at every corner and code. ``trim5`` set adds
+current into ``in``. The LSB is 1.21 nA at typical (trim DAC testbench,
+``runs/crossings.txt``, schematic), and it is already referred to the input,
+because the DAC injects at the input node.
 
 Block ports
 -----------
@@ -92,13 +96,15 @@ Block                   Ports                                             Curren
 ======================  ================================================  ==========================================
 ``bias``                vdd vss nbias pbias dacref                        1.4 uA, ``I_DREF`` included
 ``input_stage``         vdd vss in copy                                   1.3 uA diode, 0.65 uA copy
-``unbalanced_pair``     vss vctrl in copy nbias firstout                  2.16 uA tail, 0.23 uA level device
+``unbalanced_pair``     vss vctrl in copy nbias firstout                  2.16 uA tail, 0.22 uA level device
 ``output_stage``        vdd vss vctrl firstout nbias out                  0.24 uA secout sink, 0.12 uA class A
 ``trim_dac``            vdd vss in dacref trim0 trim1 ... trim5            0.17 uA
 ``core``                vdd vss in out vctrl nbias                        input_stage, unbalanced_pair, output_stage
 ``divimo``              vdd vss in out vctrl trim0 ... trim5              core, bias, trim_dac
 ======================  ================================================  ==========================================
 
+The currents are from the operating points of the block testbenches at
+typical (schematic); the core testbench uses a 250 nA stand-in for the bias.
 ``pbias`` is used inside the bias block only. Every NMOS mirror of the core
 takes ``nbias``, whose unit is ``sg13_hv_nmos w=4u l=20u``.
 

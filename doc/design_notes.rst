@@ -70,8 +70,20 @@ Dump sink current
    its W/L suggests. It was sized from simulation, because its value is not
    critical.
 
+Dump node below ``in``
+   After the input units were widened, ``in`` sat about 0.1 V higher and the
+   dump node ended up to 0.23 V below it at code +31 (fast_hot, schematic),
+   against 0.2 V. A 1.5 um wide dump diode brings the gap to -0.03 to
+   +0.11 V over the three corners and all codes.
+
 Testbenches
 -----------
+
+Fault run voided by a message
+   The start-up post first wrote an error line when the ramped copy stayed
+   dead. signoff voids a run whose post prints an error, so the planted
+   start-up fault failed as not measured instead of as a missed row. The
+   post now leaves out only the power figure in that case.
 
 Trim pin bits
    The fixture first derived the trim bits from ``floor()`` of a solved node

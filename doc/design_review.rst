@@ -66,7 +66,7 @@ First review
        by over 100 nA.
      - serious
      - Every quiescent current is a mirror of the bias unit. ``vctrl`` moves
-       the untrimmed output offset by about 1.3 pA per 10 mV.
+       the untrimmed output offset by about 0.7 pA per 10 mV.
      - attenuation rows at ``vctrl_error`` +-10 mV, offset_trimmed at every
        corner, project rows offset_trimmed_vctrl and main_figure_vctrl,
        ``make crossings`` at tt 3.0 V and 3.6 V.
@@ -124,7 +124,8 @@ Second review
        range, and no row ran offset or coverage off nominal ``vctrl``.
      - serious
      - ``vctrl`` drives gates only and every current is a mirror, so the
-       offset moves by about 1.3 pA per 10 mV.
+       offset moves by about 0.7 pA per 10 mV (dac testbench, typical,
+       schematic).
      - project rows offset_trimmed_vctrl, main_figure_vctrl and
        dac_covers_offset_vctrl.
    * - S3
