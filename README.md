@@ -43,7 +43,7 @@ Every figure below comes from the schematic, in the run `signoff run signoff/div
 | Nonlinearity, sink | at most 3 | 0.06054 | % | slow_cold | met, schematic |
 | Source and sink difference | at most 1.5 | 0.045607 | dB | slow_cold | met, schematic |
 | Nonlinearity, source, typical (stretch) | at most 1 | 0.025882 | % | typical | met, schematic |
-| Nonlinearity, sink, typical (stretch) | at most 1 | 0.043738 | % | typical | met, schematic |
+| Nonlinearity, sink, typical (stretch) | at most 1 | 0.043739 | % | typical | met, schematic |
 | Offset after trim, 27 C | at most 50 | 18.894 | pA | fast_hot temp=27 | met, schematic |
 | Offset at 0 and 70 C, 27 C code | at most 150 | 32.366 | pA | typical temp=70 | met, schematic |
 | Offset at 0 and 70 C (stretch) | at most 50 | 32.366 | pA | typical temp=70 | met, schematic |
@@ -52,13 +52,13 @@ Every figure below comes from the schematic, in the run `signoff run signoff/div
 | DAC covers offset, 30 samples | at least 0 | 392.8 | pA | typical sample 24 | met, schematic |
 | Largest DAC step | at most 2 | 1.3821 | nA | fast_hot | met, schematic |
 | Largest DAC step, 30 samples | at most 2 | 1.7924 | nA | typical sample 13 | met, schematic |
-| Power, typical | at most 70 | 13.261 | uW | typical | met, schematic |
+| Power, typical | at most 70 | 13.264 | uW | typical | met, schematic |
 | Start-up, bias ratio | at least 0.95, at most 1.05 | 1 |  | typical supply_ramp_us=1 | met, schematic |
-| Start-up, settling | at most 100 | 65.499 | us | slow_cold supply_ramp_us=1 | met, schematic |
+| Start-up, settling | at most 100 | 65.479 | us | slow_cold supply_ramp_us=1 | met, schematic |
 | Function, typical | at most 1.5 | 0.021677 | dB | typical | met, schematic |
-| Function, every corner | at most 1.5 | 0.03183 | dB | slow_cold | met, schematic |
+| Function, every corner | at most 1.5 | 0.031828 | dB | slow_cold | met, schematic |
 | Model against transistors | at most 0.3 | none | dB |  | open, model not built |
-| DAC span drift (project row) | at most 10 | 0.87371 | % | slow_cold | met, schematic |
+| DAC span drift (project row) | at most 10 | 0.8737 | % | slow_cold | met, schematic |
 | Offset after trim, vctrl +-10 mV (project row) | at most 50 | 19.36 | pA | fast_hot temp=27 vctrl_error=0.01 | met, schematic |
 | Least output, vctrl +-10 mV (project row) | at least 500 | 799.84 | pA | typical temp=70 vctrl_error=-0.01 | met, schematic |
 | DAC covers offset, vctrl +-10 mV (project row) | at least 0 | 392.1 | pA | typical vctrl_error=0.01 sample 24 | met, schematic |
