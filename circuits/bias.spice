@@ -59,15 +59,4 @@ xsp skick stk2 sup vdd sg13_hv_pmos w=0.5u l=100u ; on while the stack is empty
 xsn skick nbias vss vss sg13_hv_nmos w=4u l=20u ; one unit, outruns xsp once the core runs
 xsk pbias skick vss vss sg13_hv_nmos w=4u l=2u ; kick, pulls pbias down
 
-* wiring
-cw_nbias nbias vss 10f
-cw_pbias pbias vss 10f
-cw_rtop rtop vss 20f
-cw_stk1 stk1 vss 5f
-cw_stk2 stk2 vss 10f
-cw_ctr ctr vss 20f
-cw_ctop ctop vss 10f
-cw_dsum dsum vss 10f
-cw_sup sup vss 2f
-cw_skick skick vss 5f
 .ends

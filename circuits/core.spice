@@ -1,5 +1,5 @@
 .subckt core vdd vss in out vctrl nbias
 xinput vdd vss in copy input_stage
-xpair vss vctrl in copy nbias firstout unbalanced_pair
-xoutput vdd vss vctrl firstout nbias out output_stage
+xpair vdd vss vctrl in copy nbias firstout nsink unbalanced_pair
+xoutput vdd vss vctrl firstout nsink out output_stage
 .ends

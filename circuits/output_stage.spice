@@ -1,16 +1,25 @@
-.subckt output_stage vdd vss vctrl firstout nbias out
-xdpa firstout firstout vdd vdd sg13_hv_pmos w=2u l=100u   ; firstout diode, four units, 100 um long so xmt copies within 0.3 %
-xdpb firstout firstout vdd vdd sg13_hv_pmos w=2u l=100u
-xdpc firstout firstout vdd vdd sg13_hv_pmos w=2u l=100u
-xdpd firstout firstout vdd vdd sg13_hv_pmos w=2u l=100u
-xmt secout firstout vdd vdd sg13_hv_pmos w=2u l=100u      ; transconductor, one unit, m = 1/4
-xmk secout nbias vss vss sg13_hv_nmos w=21u l=120u         ; secout sink, about 240 nA, 120 um long for 0.2 % matching
-xms vdd vctrl secout vss sg13_hv_nmos w=4u l=40u           ; shunt, one unit
-xmba out vctrl secout vss sg13_hv_nmos w=4u l=40u          ; bridging, two units, 2/3 of the split
-xmbb out vctrl secout vss sg13_hv_nmos w=4u l=40u
-xmn fold nbias vss vss sg13_hv_nmos w=10.85u l=120u         ; class a reference, about 120 nA, width nulls the offset at typical
-xda fold fold vdd vdd sg13_hv_pmos w=2.5u l=120u           ; fold diode, long to match xma
-xma out fold vdd vdd sg13_hv_pmos w=2.5u l=120u            ; class a source
-cw_sec secout vss 20f
-cw_fold fold vss 10f
+.subckt output_stage vdd vss vctrl firstout nsink out
+xdpa firstout firstout vdd vdd sg13_hv_pmos w=4u l=150u   ; firstout diode, four units, long for strong inversion
+xdpb firstout firstout vdd vdd sg13_hv_pmos w=4u l=150u
+xdpc firstout firstout vdd vdd sg13_hv_pmos w=4u l=150u
+xdpd firstout firstout vdd vdd sg13_hv_pmos w=4u l=150u
+xmt secout firstout vdd vdd sg13_hv_pmos w=4u l=150u      ; transconductor, one unit, m = 1/4
+
+* the sink widths set the offset drift: a narrow device gains current against a wide one as
+* it warms, and 9 um against 6.2 um cancels the drift of the tail and of the pair identity
+xmka secout nsink vss vss sg13_hv_nmos w=9u l=519u         ; secout sink, two halves around xmn, about 205 nA
+xmkb secout nsink vss vss sg13_hv_nmos w=9u l=519u
+xmn fold nsink vss vss sg13_hv_nmos w=6.2u l=368.6u        ; class a reference, about 100 nA, length nulls the offset at typical
+
+xmsa vdd vctrl secout vss sg13_hv_nmos w=2.5u l=250u       ; shunt, two units
+xmsb vdd vctrl secout vss sg13_hv_nmos w=2.5u l=250u
+xmba out vctrl secout vss sg13_hv_nmos w=2.5u l=250u       ; bridging, four units, 2/3 of the split
+xmbb out vctrl secout vss sg13_hv_nmos w=2.5u l=250u
+xmbc out vctrl secout vss sg13_hv_nmos w=2.5u l=250u
+xmbd out vctrl secout vss sg13_hv_nmos w=2.5u l=250u
+
+xdaa fold fold vdd vdd sg13_hv_pmos w=6u l=250u            ; fold diode, two halves, the same width as the source so that the ratio holds over temperature
+xdab fold fold vdd vdd sg13_hv_pmos w=6u l=250u
+xmaa out fold vdd vdd sg13_hv_pmos w=6u l=250u             ; class a source, two halves outside the diode halves
+xmab out fold vdd vdd sg13_hv_pmos w=6u l=250u
 .ends

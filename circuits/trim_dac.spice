@@ -1,11 +1,11 @@
 .subckt trim_dac vdd vss in dacref trim0 trim1 trim2 trim3 trim4 trim5
 
 * reference and fold
-xref dacref dacref vdd vdd sg13_hv_pmos w=2u l=12u m=83 ; 83 units wide, sources get 1/83 at equal density
-xfold ngate dacref vdd vdd sg13_hv_pmos w=2u l=12u m=8 ; 8 units, 9.6 nA into the nmos diode
-xndio ngate ngate vss vss sg13_hv_nmos w=6u l=12u m=8 ; 8 units, sinks get 1/8 at equal density
-cw_dacref dacref vss 50f ; 250 um gate bus over reference and sources
-cw_ngate ngate vss 80f ; 400 um gate bus over sinks and standing sink
+xref dacref dacref vdd vdd sg13_hv_pmos w=2.83u l=17u m=77 ; 77 units wide, sources get 1/77 at equal density, an lsb near 1.3 nA
+xfold ngate dacref vdd vdd sg13_hv_pmos w=2.83u l=17u m=8 ; 8 units, 10.4 nA into the nmos diode
+xndio ngate ngate vss vss sg13_hv_nmos w=8.5u l=17u m=8 ; 8 units, sinks get 1/8 at equal density
+cw_dacref dacref vss 70f ; 350 um gate bus over reference and sources
+cw_ngate ngate vss 110f ; 550 um gate bus over sinks and standing sink
 
 * dump held near in
 xdump dump dump vdd vdd sg13_hv_pmos w=1.5u l=12u ; near 0.9 V source-gate over 50 to 130 nA, like the input diode
@@ -109,11 +109,11 @@ xsteer_snk4 snk4 in dump sign_n trim4 vdd vss trim_steer
 .ends
 
 .subckt trim_unit_p out gate vdd
-xunit out gate vdd vdd sg13_hv_pmos w=2u l=12u ; 24 um2, 2.2 % sigma in weak inversion
+xunit out gate vdd vdd sg13_hv_pmos w=2.83u l=17u ; 48 um2, 1.6 % sigma in weak inversion, for the major carry at the raised lsb
 .ends
 
 .subckt trim_unit_n out gate vss
-xunit out gate vss vss sg13_hv_nmos w=6u l=12u ; 72 um2, 2.4 % sigma in weak inversion
+xunit out gate vss vss sg13_hv_nmos w=8.5u l=17u ; 144 um2, 1.7 % sigma in weak inversion
 .ends
 
 .subckt trim_steer node in dump enable bit vdd vss
