@@ -1,8 +1,8 @@
 Divimo trim DAC, every signed code at zero input
 .include benches/fixture.spice
-.include circuits/core.spice
 .include circuits/divimo.spice
-vsupply vdd 0 {vdd}
+vsupply vdd_set 0 {vdd}
+rsupply vdd_set vdd 1
 
 .control
 set wr_singlescale

@@ -1,8 +1,8 @@
 Divimo trim DAC span at 0, 27 and 70 C
 .include benches/fixture.spice
-.include circuits/core.spice
 .include circuits/divimo.spice
-vsupply vdd 0 {vdd}
+vsupply vdd_set 0 {vdd}
+rsupply vdd_set vdd 1
 
 .control
 option temp = 0

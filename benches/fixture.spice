@@ -1,30 +1,34 @@
 .param iin=0 vctrl_error=0 code=0
 .option gmin=1e-15 abstol=1e-15
 
+* half-supply references follow the bench supply vdd_set, as on the chip, so that
+* the readout node never drives an unpowered vdd during a supply ramp
+
 * electrode, randles cell returned to half supply
-vmid mid 0 {vdd/2}
+emid mid 0 vdd_set 0 0.5
 rsol mid cell 10k
 cdl cell in 1n
 rct cell in 1g
 ifar cell in {iin}
 
 * control voltage
-vctrl_source vctrl_set 0 {vdd/2+vctrl_error}
+bctrl vctrl_set 0 v=v(vdd_set)/2+{vctrl_error}
 rctrl vctrl_set vctrl 50k
 
 * readout virtual node
-vread read 0 {vdd/2}
+eread read_ref 0 vdd_set 0 0.5
+vread read read_ref 0
 rread read out 10k
 cread out 0 2p
 
 * trim pins from a signed code, sign-magnitude, through 1 kohm
 vcode code 0 {code}
-btrim0 pin0 0 v={vdd}*(floor((abs(v(code))+0.5)/1)-2*floor((abs(v(code))+0.5)/2))
-btrim1 pin1 0 v={vdd}*(floor((abs(v(code))+0.5)/2)-2*floor((abs(v(code))+0.5)/4))
-btrim2 pin2 0 v={vdd}*(floor((abs(v(code))+0.5)/4)-2*floor((abs(v(code))+0.5)/8))
-btrim3 pin3 0 v={vdd}*(floor((abs(v(code))+0.5)/8)-2*floor((abs(v(code))+0.5)/16))
-btrim4 pin4 0 v={vdd}*(floor((abs(v(code))+0.5)/16)-2*floor((abs(v(code))+0.5)/32))
-btrim5 pin5 0 v={vdd}*(v(code) > -0.5 ? 1 : 0)
+btrim0 pin0 0 v=v(vdd_set)*(floor((abs(v(code))+0.5)/1)-2*floor((abs(v(code))+0.5)/2))
+btrim1 pin1 0 v=v(vdd_set)*(floor((abs(v(code))+0.5)/2)-2*floor((abs(v(code))+0.5)/4))
+btrim2 pin2 0 v=v(vdd_set)*(floor((abs(v(code))+0.5)/4)-2*floor((abs(v(code))+0.5)/8))
+btrim3 pin3 0 v=v(vdd_set)*(floor((abs(v(code))+0.5)/8)-2*floor((abs(v(code))+0.5)/16))
+btrim4 pin4 0 v=v(vdd_set)*(floor((abs(v(code))+0.5)/16)-2*floor((abs(v(code))+0.5)/32))
+btrim5 pin5 0 v=v(vdd_set)*(v(code) > -0.5 ? 1 : 0)
 rtrim0 pin0 trim0 1k
 rtrim1 pin1 trim1 1k
 rtrim2 pin2 trim2 1k

@@ -1,6 +1,5 @@
 Divimo whole circuit from power-up, electrode steps of 0, +300 and -300 nA
 .include benches/fixture.spice
-.include circuits/core.spice
 .include circuits/divimo.spice
 vsupply vdd_set 0 pwl(0 0 10u {vdd})
 rsupply vdd_set vdd 1

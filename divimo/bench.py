@@ -7,6 +7,7 @@ from .corners import expected
 from .dac import CODES, dac_figures
 from .errors import MeasurementError
 from .guard import check_alive
+from .netlist import check_single_definitions
 from .report import print_figures
 from .spicedata import read_table
 from .transfer import transfer_figures
@@ -72,7 +73,8 @@ def settle_time(time, current, start, band=0.02):
 
 
 def startup(path):
-    table = read_table(os.path.join(path, "startup.dat"), ["time", "ibias_ramp", "ibias_on", "isupply", "ramp_us"])
+    table = read_table(os.path.join(path, "startup.dat"), ["time", "ibias_ramp", "isupply", "ramp_us"])
+    running = read_table(os.path.join(path, "startup_on.dat"), ["ibias_on"], rows=1)
     ramp_us = float(table["ramp_us"][0])
     vdd = float(os.environ["SIGNOFF_VDD"])
     time = table["time"]
@@ -80,10 +82,10 @@ def startup(path):
     if time[-1] < ramp_end + 400e-6:
         raise MeasurementError("transient ends too soon after the ramp")
 
-    ramped, on_state = table["ibias_ramp"], table["ibias_on"]
-    check_alive("ibias_na", on_state[-1] * 1e9, expected("ibias_na"))
+    ramped, on_state = table["ibias_ramp"], float(running["ibias_on"][0])
+    check_alive("ibias_na", on_state * 1e9, expected("ibias_na"))
     figures = {
-        "bias_ratio": ramped[-1] / on_state[-1],
+        "bias_ratio": ramped[-1] / on_state,
         "settle_us": settle_time(time, ramped, ramp_end) * 1e6,
         "ibias_na": ramped[-1] * 1e9,
     }
@@ -131,7 +133,9 @@ def main(argv):
         print(f"usage: python3 -m divimo.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     try:
-        print_figures(BENCHES[argv[1]](folder()))
+        path = folder()
+        check_single_definitions(os.path.join(path, "run.sp"))
+        print_figures(BENCHES[argv[1]](path))
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,17 +1,12 @@
-import os
-
 from .errors import MeasurementError
 
-# schematic values at each corner, from the bias and trim DAC block benches
-EXPECTED = {
-    "typical": {"ibias_na": 250.0, "slope": 1 / 30, "span_na": 75.0},
-    "slow_cold": {"ibias_na": 208.0, "slope": 1 / 30, "span_na": 70.0},
-    "fast_hot": {"ibias_na": 317.0, "slope": 1 / 30, "span_na": 83.0},
-}
+# least values over every process, supply and temperature in the operating range (schematic:
+# slow_cold for the unit current, the lowest dacref crossing for the span); each guard fails
+# below half of them, so the same floor serves any corner of any name
+EXPECTED = {"ibias_na": 208.0, "slope": 1 / 30, "span_na": 64.0}
 
 
 def expected(name):
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in EXPECTED:
-        raise MeasurementError(f"no expected values for corner {corner!r}")
-    return EXPECTED[corner][name]
+    if name not in EXPECTED:
+        raise MeasurementError(f"no expected value for {name!r}")
+    return EXPECTED[name]

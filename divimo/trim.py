@@ -10,6 +10,7 @@ from .corners import expected
 from .dac import CODES, trim_search
 from .errors import MeasurementError
 from .guard import check_alive
+from .netlist import check_single_definitions
 from .report import print_figures
 from .spicedata import read_table
 
@@ -44,13 +45,14 @@ wrdata {table} iout ibias
 def simulate(path, name, header, analysis):
     deck = os.path.join(path, f"{name}.sp")
     includes = [os.environ["SIGNOFF_NETLIST"]] + [
-        os.path.join(ROOT, part) for part in ("benches/fixture.spice", "circuits/core.spice", "circuits/divimo.spice")]
+        os.path.join(ROOT, part) for part in ("benches/fixture.spice", "circuits/divimo.spice")]
     with open(deck, "w") as handle:
         handle.write(f"* divimo trim, {name}\n{header}")
         handle.writelines(f".include {include}\n" for include in includes)
         # the fixture holds defaults, so the corner's own parameters are given again after it
         handle.writelines(line + "\n" for line in header.splitlines() if line.startswith(".param"))
-        handle.write("vsupply vdd 0 {vdd}\n" + analysis + ".end\n")
+        handle.write("vsupply vdd_set 0 {vdd}\nrsupply vdd_set vdd 1\n" + analysis + ".end\n")
+    check_single_definitions(deck)
     log = os.path.join(path, f"{name}.log")
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", deck], cwd=path, stdout=output, stderr=subprocess.STDOUT)

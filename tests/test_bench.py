@@ -20,13 +20,18 @@ def typical(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "typical")
 
 
-def test_expected_needs_a_known_corner(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "nokit_corner")
-    with pytest.raises(MeasurementError):
-        expected("ibias_na")
+def test_floors_serve_a_corner_of_any_name(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "sf")
+    write_table(tmp_path / "linearity.dat", ["i-sweep", "iout", "ibias"],
+                [SWEEP, SWEEP / 30, np.full(25, 210e-9)])
+    assert bench.linearity(str(tmp_path))["ibias_na"] == pytest.approx(210)
     monkeypatch.delenv("SIGNOFF_CORNER")
+    assert bench.linearity(str(tmp_path))["attenuation_sink_db"] == pytest.approx(29.5424, abs=1e-3)
+
+
+def test_floor_of_an_unknown_figure_fails():
     with pytest.raises(MeasurementError):
-        expected("ibias_na")
+        expected("nokit_current")
 
 
 def test_linearity_from_file(tmp_path, typical):
@@ -93,8 +98,9 @@ def test_mean_over_time_of_a_ramp():
 def startup_table(path, ramped_final, on_final=250e-9, ramp_us=1.0):
     time = np.linspace(0, 700e-6, 701)
     ramped = ramped_final * (1 - np.exp(-time / 10e-6))
-    write_table(path / "startup.dat", ["time", "ibias_ramp", "ibias_on", "isupply", "ramp_us"],
-                [time, ramped, np.full(time.size, on_final), np.full(time.size, 4e-6), np.full(time.size, ramp_us)])
+    write_table(path / "startup.dat", ["time", "ibias_ramp", "isupply", "ramp_us"],
+                [time, ramped, np.full(time.size, 4e-6), np.full(time.size, ramp_us)])
+    write_table(path / "startup_on.dat", ["ibias_on"], [np.array([on_final])])
 
 
 def test_startup_figures(tmp_path, typical, monkeypatch):
@@ -119,6 +125,21 @@ def function_table(path, gain_source, gain_sink, offset=20e-12):
     gain = np.where(step >= 0, gain_source, gain_sink)
     write_table(path / "function.dat", ["time", "iout", "ibias"],
                 [time, offset + gain * step, np.full(time.size, 250e-9)])
+
+
+def test_startup_dead_running_state_fails(tmp_path, typical, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    startup_table(tmp_path, 250e-9, on_final=1e-12)
+    with pytest.raises(MeasurementError, match="dead"):
+        bench.startup(str(tmp_path))
+
+
+def test_startup_missing_running_state_fails(tmp_path, typical, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    startup_table(tmp_path, 250e-9)
+    (tmp_path / "startup_on.dat").unlink()
+    with pytest.raises(MeasurementError):
+        bench.startup(str(tmp_path))
 
 
 def test_function_exact_and_unequal_directions(tmp_path, typical):

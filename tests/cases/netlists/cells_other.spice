@@ -1,0 +1,3 @@
+.SUBCKT Core a b
+r1 a b 2k
+.ends

@@ -1,0 +1,3 @@
+* top deck whose include is missing
+.include nowhere.spice
+.end
