@@ -41,15 +41,15 @@ so ``I_9`` is linear in the input current with a gain of
 makes the two halves unequal; without it the difference current would not
 exist.
 
-The output stage turns ``I_9`` back into an output current. A PMOS diode on
-``firstout`` carries ``I_9`` and the transconductor ``xmt`` (a quarter of that
-diode) sources ``I_9 / 4`` into ``secout``. A sink from the bias sets the total
-current of ``secout``, and the rest divides between the shunt ``xms`` and the
-two bridging units ``xmba`` and ``xmbb``, all gated by ``vctrl`` with a common
-source, so the bridging share is the size ratio 2/3. The bridging devices
-draw their current from ``out``. The class A source ``xma`` mirrors a fixed
-current from the bias through the fold ``xmn`` and ``xda`` and balances the
-bridging current at zero input. The output is
+The output stage turns ``I_9`` back into an output current. A PMOS diode of
+four units on ``firstout`` carries ``I_9`` and the transconductor ``xmt`` (one
+unit) sources ``I_9 / 4`` into ``secout``. The secout sink ``xmka``/``xmkb``
+sets the total current of ``secout``, and the rest divides between the two
+shunt units ``xmsa``/``xmsb`` and the four bridging units ``xmba`` to ``xmbd``,
+all gated by ``vctrl`` with a common source, so the bridging share is the size
+ratio 2/3. The bridging devices draw their current from ``out``. The class A
+source ``xmaa``/``xmab`` mirrors a fixed current through the fold ``xmn`` and
+``xda`` and balances the bridging current at zero input. The output is
 
 .. math::
 
@@ -61,11 +61,17 @@ attenuation is ``30 = 1 / (0.2 x 1/4 x 2/3)``, a product of size ratios of
 like devices, which is why it moves by less than 0.05 dB over process, supply,
 temperature and ``vctrl``.
 
-Every quiescent current is a mirror of the bias unit current. ``vctrl``
-reaches only gates: it sets the tail, ``copy`` and ``secout`` levels but no
-current. A 10 mV step of ``vctrl`` moves the untrimmed output offset by about
-0.7 pA (dac testbench at typical with ``vctrl_error`` of -10, 0 and +10 mV,
-schematic).
+Every quiescent current is a mirror of the bias unit current. The core
+copies ``nbias`` once (``xmc``) and folds it into a local sink reference
+``xnr``, a long NMOS diode in strong inversion (gm/I near 5 /V). The tail
+``xm10``, the secout sink and the class A reference ``xmn`` all mirror
+``nsink``. Because the output is the difference of these three currents,
+which is zero by design, an error of the reference chain scales all three
+alike and cancels. What remains are the errors of the copies themselves,
+about half of what a copy of the weakly inverted bias unit would give. The
+bridging path and the class A source idle at 100 nA, ten times the
+full-scale output. ``vctrl`` reaches only gates: it sets the tail, ``copy``
+and ``secout`` levels but no current.
 
 Bias and trim
 -------------
@@ -84,9 +90,11 @@ The trim DAC is 6-bit sign-magnitude and binary weighted. 31 PMOS unit
 sources and 31 NMOS unit sinks, each a separate instance, run all the time
 and are steered either into ``in`` or into a dump node held near the level
 of ``in``, within 0.11 V at every corner and code. ``trim5`` set adds
-current into ``in``. The LSB is 1.21 nA at typical (trim DAC testbench,
-``runs/crossings.txt``, schematic), and it is already referred to the input,
-because the DAC injects at the input node.
+current into ``in``. The reference ``I_DREF`` is split 77 ways, so the LSB is
+``I_DREF / 77``, about 1.3 nA at typical, and it is already referred to the
+input, because the DAC injects at the input node. The unit sources
+(2.83/17 um PMOS) and sinks (8.5/17 um NMOS) are sized for the step at the
+major carry under mismatch.
 
 Block ports
 -----------
@@ -96,8 +104,8 @@ Block                   Ports                                             Curren
 ======================  ================================================  ==========================================
 ``bias``                vdd vss nbias pbias dacref                        1.4 uA, ``I_DREF`` included
 ``input_stage``         vdd vss in copy                                   1.3 uA diode, 0.65 uA copy
-``unbalanced_pair``     vss vctrl in copy nbias firstout                  2.16 uA tail, 0.22 uA level device
-``output_stage``        vdd vss vctrl firstout nbias out                  0.24 uA secout sink, 0.12 uA class A
+``unbalanced_pair``     vdd vss vctrl in copy nbias firstout nsink        2.33 uA tail, 0.24 uA level device, 0.5 uA reference
+``output_stage``        vdd vss vctrl firstout nsink out                  0.21 uA secout sink, 0.10 uA class A
 ``trim_dac``            vdd vss in dacref trim0 trim1 ... trim5            0.17 uA
 ``core``                vdd vss in out vctrl nbias                        input_stage, unbalanced_pair, output_stage
 ``divimo``              vdd vss in out vctrl trim0 ... trim5              core, bias, trim_dac
@@ -105,8 +113,9 @@ Block                   Ports                                             Curren
 
 The currents are from the operating points of the block testbenches at
 typical (schematic); the core testbench uses a 250 nA stand-in for the bias.
-``pbias`` is used inside the bias block only. Every NMOS mirror of the core
-takes ``nbias``, whose unit is ``sg13_hv_nmos w=4u l=20u``.
+``pbias`` is used inside the bias block only. The core takes ``nbias``, whose
+unit is ``sg13_hv_nmos w=4u l=20u``, once, and every NMOS sink of the core
+mirrors ``nsink``.
 
 Pins
 ----
@@ -135,13 +144,14 @@ input, 250 nA bias stand-in).
 ===========  ======  ======  ======  ========  ======
 Corner       in      copy    tail    firstout  secout
 ===========  ======  ======  ======  ========  ======
-typical      2.406   0.795   0.725   2.190     0.774
-slow_cold    2.031   0.618   0.550   1.823     0.598
-fast_hot     2.795   0.988   0.912   2.564     0.966
+typical      2.399   0.793   0.721   2.239     0.656
+slow_cold    2.025   0.616   0.546   1.870     0.483
+fast_hot     2.788   0.985   0.908   2.616     0.841
 ===========  ======  ======  ======  ========  ======
 
-All values are in volts. The tail sink keeps 0.55 V at slow_cold, and the
-transconductor keeps more than 1 V between its source and gate.
+All values are in volts. The sinks on ``nsink`` saturate near 0.28 V at
+slow_cold, so the tail keeps 0.27 V and the secout sink 0.2 V of margin, and
+the transconductor keeps more than 1 V between its source and gate.
 
 Testbenches
 -----------
@@ -151,10 +161,19 @@ Every testbench instantiates the whole circuit through
 with 1 nF, 1 GOhm and the faradaic source) returned to vdd/2, ``vctrl`` from
 vdd/2 plus ``vctrl_error`` through 50 kOhm, the readout node held at vdd/2
 through 10 kOhm with 2 pF, and the trim pins driven through 1 kOhm from a
-signed code. A probe device copies ``nbias`` and reports the unit current as
-``ibias_na``. Every analysis starts from ``.nodeset`` values of the running
-bias, because the beta multiplier also has an unstable operating point near
-twice its current that a DC solution can land on.
+signed code. The testbench supply ``vdd_set`` feeds ``vdd`` through 1 Ohm, and
+the half-supply references and the trim levels follow ``vdd_set``, so they
+come up with the supply as on the chip. A probe device copies ``nbias`` and
+reports the unit current as ``ibias_na``. Every DC analysis starts from
+``.nodeset`` values of the running bias, because the beta multiplier also has
+an unstable operating point near twice its current that a DC solution can
+land on.
+
+The testbenches include ``circuits/divimo.spice`` only. The blocks below it
+come from the configuration, so a drawn block is simulated from its
+extraction. Every post script and the trim command fail their run when a
+subcircuit is defined twice in the simulated netlist, because ngspice would
+silently keep the first definition.
 
 ===========  =================================================================
 Testbench    What it runs
@@ -164,18 +183,87 @@ dac          DC sweep of all signed codes at zero input, then a linearity sweep
              for the slope of the same run
 trim         command (``python3 -m divimo.trim``): code search at 27 C, then
              offset and the outputs at +-25 nA at the row's temperature
-startup      supply ramp through 1 Ohm against a second copy started in the
-             on state
+startup      operating point with the supply held on (the running state), then
+             a supply ramp from 0 V on every node
 function     transient from power-up with electrode steps of 0, +300 and
              -300 nA and 10 us edges
 dac_drift    DAC span at 0, 27 and 70 C
 ===========  =================================================================
 
 Each DC testbench fails its run when the unit current, the slope or the DAC
-span is below half of the value expected at its corner
-(``divimo/corners.py``). Block testbenches for the bias, the trim DAC and the
+span is below half of its least value over process, supply and temperature
+(``divimo/corners.py``), so the same floors hold at a corner of any name. Block testbenches for the bias, the trim DAC and the
 core live in ``benches/blocks`` and run at the corner crossings with
 ``make crossings``.
+
+Mismatch
+--------
+
+The untrimmed offset is referred to the input, where the DAC cancels it. Its
+random part comes mostly from the quiescent currents of the output stage,
+which are ten to twenty times the full-scale output, so the output devices
+are long, wide and in strong inversion. ``python3 -m divimo.breakdown`` runs
+the dac operating point with the kit's mismatch on one device group at a
+time (``mm_ok=0`` on every other device), and ``make mismatch-breakdown``
+records 100 seeds of it at typical in ``runs/mismatch_breakdown.txt``
+(schematic):
+
+=================  ==========================================  =========
+Group              Devices                                     Sigma, nA
+=================  ==========================================  =========
+all                every device                                6.30
+pair               xm7a, xm7b, xm8a, xm8b, xm9                 3.61
+class_a            xmn, xdaa, xdab, xmaa, xmab                 3.41
+input_stage        xp1a, xp1b, xp2                             2.11
+split              xmsa, xmsb, xmba to xmbd                    2.06
+secout_sink        xmka, xmkb                                  1.74
+firstout_mirror    xdpa to xdpd, xmt                           1.49
+tail               xm10                                        1.01
+bias               every bias device and resistor              0.34
+sink_reference     xmc, xpr, xpc, xnr                          0.13
+=================  ==========================================  =========
+
+The DAC must hold four sigma of this offset, with the sigma from 300 samples,
+plus the systematic offset of each corner, inside its least half-span.
+``make dac-mismatch`` runs the 300 samples on the extracted core and bias and
+records them in ``runs/dac_mismatch.txt``.
+
+Layout
+------
+
+The core and the bias are drawn by ``layout/core.py`` and ``layout/bias.py``
+from the kit's PCells, and ``make gds`` writes ``build/gds/core.gds`` and
+``build/gds/bias.gds``. Each schematic device is one PCell device, so the
+extracted netlist has the schematic's devices and mismatch draws. The trim
+DAC stays schematic. Extraction is capacitance only.
+
+=====  =====================  ==========  ===========================================
+Cell   Size                   Area        Common-centroid groups, dummies at the ends
+=====  =====================  ==========  ===========================================
+core   549.9 x 208.4 um       114623 um2  xmka xmn xmkb; xmba xmsa xmbb xmbc xmsb
+                                          xmbd; xmaa xdaa xdab xmab; xdpa xdpb xmt
+                                          xdpc xdpd; xm7a xm8a xm9 xm8b xm7b;
+                                          xp1a xp2 xp1b
+bias   90.6 x 205.1 um        18575 um2   xm2a xm2b xm1 xm2c xm2d (with the start-up
+                                          unit halves outside); the pbias copies
+                                          around xpps; the two rppd strings
+                                          interdigitated
+=====  =====================  ==========  ===========================================
+
+The areas are the ``area_um2`` figures of ``signoff run signoff/core.toml`` and
+``signoff run signoff/bias.toml``. Every NMOS that copies a gate voltage
+from another cell or from ``xnr`` is drawn in the orientation of the bias
+unit. The kit's LU.b deck passes an N+ area of which any part lies within
+20 um of a substrate tie, so ``python3 -m divimo.layout_rules`` measures the
+distance from every part of every N+ area outside a well, and the wide-line
+spacing of M1.e, M1.f, Mn.e, Mn.f and TM2.bR, and the analog configurations
+hold both. The largest tie distance is 13.7 um in the core and 11.8 um in
+the bias, and the least wide-line margin is 0.06 um in the core and 0.13 um
+in the bias.
+
+.. image:: core_layout.png
+
+.. image:: bias_layout.png
 
 Corner crossings
 ----------------

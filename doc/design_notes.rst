@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Failures met while the first circuit was brought up, each with its cause and
-fix. Figures are from the schematic.
+Failures met while the circuit was brought up, drawn and extracted, each with
+its cause and fix. Figures are from the schematic unless a note says
+otherwise.
 
 Core
 ----
@@ -32,6 +33,38 @@ Input resistance of 137 kOhm
    90 kOhm over the three corners (core testbench). The random offset of the
    input pair is unchanged, because gm and the gate area rose together.
 
+Untrimmed offset of 16.8 nA sigma
+   The first core gave 16.8 nA sigma of untrimmed input offset over 300
+   samples (dac testbench at typical), so about 3 % of dies could not be
+   trimmed. A breakdown with mismatch on one device group at a time
+   (``python3 -m divimo.breakdown``, 100 seeds, schematic) gave 14.7 nA in
+   all, of which 11.4 nA came from the shunt and bridging split, 9.9 nA from
+   the class A source and 6.1 nA from the secout sink. The output stage idles
+   at 100 to 240 nA against a full-scale output of 10 nA, so every 0.1 % of
+   its mismatch is 3 nA at the input. Two effects dominated: the 4/40 um
+   split units ran at a gm/I of 12.9 /V, and the kit's 3 nm width spread,
+   which does not shrink with length, was 0.12 % on the 2.5 um wide class A
+   devices. The output-stage NMOS copies now mirror a local sink reference
+   ``xnr`` in strong inversion (gm/I near 5 /V), which also feeds the tail,
+   so the errors of the reference chain cancel in the output. The split,
+   class A and secout devices were widened and lengthened, and the bridging
+   path and class A source idle at 100 nA, the least that the plan allows.
+   The same breakdown now gives 6.7 nA, with the pair (3.7 nA) the largest
+   term (``runs/mismatch_breakdown.txt``).
+
+Split ratio and common centroid
+   A 1:5 split with a 1:5 transconductor mirror gave 6.6 nA in the
+   breakdown, but a group of one and five units has no common centroid
+   without halving a unit, and a halved unit doubles the width term of the
+   mismatch. The core keeps the 2:4 split and the 1:4 mirror, which centre
+   without halves, and pays for it with longer split units.
+
+Class A reference width off the grid
+   The offset null at typical asked for ``xmn`` 7.409 um wide, which is not
+   on the 5 nm grid. The PCell floors it to 7.405 um, which moves the output
+   by 57 pA. The schematic and the layout both use 7.41 um, which leaves
+   +21 pA at typical (core testbench, 250 nA bias stand-in).
+
 Bias
 ----
 
@@ -58,8 +91,24 @@ Threshold-referenced branch
    threshold-referenced copy was narrowed and the constant-gm copy lengthened,
    which gives 100.5 nA and a spread within 1 % over 0 to 70 C.
 
+Reference current on the extracted bias
+   ``I_DREF`` reads 99.3 nA on the extracted bias against 100.5 nA on the
+   schematic at typical (bias testbench). The common-centroid layout halves
+   ``xm3``, ``xm4`` and ``xpd`` into 2 um units, and their narrow-width
+   effect moves their ratio to the unsplit 1 um ``xpps``. The spread over
+   0 to 70 C stays within 0.4 %, so the halves were kept for their matching
+   and the DAC LSB is 1.2 % lower on the extracted circuit.
+
 Trim DAC
 --------
+
+Range against the repaired offset
+   Four sigma of the repaired offset plus the systematic offset of +3.7 nA
+   at slow_cold left too little of the 35 nA half-span at that corner. The
+   reference is now split 77 ways instead of 83, which raises the LSB by
+   7.8 %, and the unit sources and sinks have twice the area
+   (2.83/17 um PMOS, 8.5/17 um NMOS), so the step at the major carry stays
+   below 2 nA under mismatch.
 
 Unit matching
    NMOS units of 60 um2 gave 2.6 % sigma. Units and their diode were raised
@@ -76,8 +125,52 @@ Dump node below ``in``
    against 0.2 V. A 1.5 um wide dump diode brings the gap to -0.03 to
    +0.11 V over the three corners and all codes.
 
+Layout
+------
+
+Resistor pitch in the bias array
+   At a 1.3 um pitch the contact heads of the shorter core strips sat within
+   0.2 um of the SalBlock of the branch strips (Sal.d, Sal.e). The strips are
+   now on a 1.85 um pitch.
+
+Well ties inside thick oxide
+   An ntap1 inside thick oxide needs 0.62 um of NWell around it, and the
+   PCell draws 0.24 um (NW.e1). Both scripts draw the NWell 0.7 to 0.8 um
+   around every well tie. The thick-oxide borders of stacked PCells also
+   ended too close together (TGO.e), so one thick-oxide region is drawn over
+   each cell.
+
+Spacing to the wells
+   A substrate tie 0.2 um from a PMOS well broke NW.f, and an nBuLay 0.8 um
+   from a turned tie row broke NBL.b. The bias column moved 1 um and the top
+   row of the core 3.5 um.
+
+Tie strips beside the gates
+   Drawn lying down, ptap1 and ntap1 put their Metal1 0.03 um from the Activ
+   edge. The gate strip of each device then keeps 0.28 um from the next tie
+   against 0.22 um for M1.e, which is the 0.06 um margin of the core's
+   wide-line row.
+
+Wiring capacitance
+   The extracted core carries 4.8 pF of wiring and the bias 1.2 pF, against
+   the 0.3 pF that the schematic estimates held. The kit's Magic deck counts
+   the gate area as poly-to-substrate capacitance, so most of it sits on
+   gate nets (``nsink`` 1.6 pF, ``vctrl`` 1.4 pF). DC figures do not move,
+   and start-up still settles within 14 us of the 1 us ramp.
+
 Testbenches
 -----------
+
+Start-up reference copy dead with the kick cut
+   Once the half-supply references of the fixture followed the ramped
+   supply, the operating point of the start-up testbench no longer
+   converged with one copy unpowered, ngspice fell back to a transient
+   operating point, and the copy meant to start in the on state sat at zero
+   current whenever the start-up kick was cut. The planted start-up fault
+   then voided its runs instead of failing the row. The testbench now takes
+   the running current from an operating point with the supply held on and
+   the ``.nodeset`` of the fixture, and runs the ramp from 0 V on every node
+   (``uic``).
 
 Fault run voided by a message
    The start-up post first wrote an error line when the ramped copy stayed
