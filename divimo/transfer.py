@@ -12,6 +12,10 @@ SINK_INPUTS = -SOURCE_INPUTS
 # sweep values from ngspice carry rounding of order 1e-23 A
 MATCH_TOLERANCE = 1e-12
 
+# a flat transfer fits a slope of either sign near 1e-21, depending on the BLAS kernel,
+# so anything below 1e-5 (100 dB) counts as no transfer at all
+MIN_SLOPE = 1e-5
+
 
 def fit_line(i_in, i_out):
     """Least-squares line through the points, returned as (slope, intercept)."""
@@ -26,15 +30,15 @@ def fit_line(i_in, i_out):
 
 
 def attenuation_db(slope):
-    if not slope > 0:
-        raise MeasurementError(f"slope {slope} is not positive, no attenuation")
+    if not slope > MIN_SLOPE:
+        raise MeasurementError(f"slope {slope:g} is not positive above {MIN_SLOPE:g}, no attenuation")
     return 20.0 * math.log10(1.0 / slope)
 
 
 def nonlinearity_pct(i_in, i_out, full_scale=FULL_SCALE):
     slope, intercept = fit_line(i_in, i_out)
-    if not slope > 0:
-        raise MeasurementError(f"slope {slope} is not positive, no nonlinearity")
+    if not slope > MIN_SLOPE:
+        raise MeasurementError(f"slope {slope:g} is not positive above {MIN_SLOPE:g}, no nonlinearity")
     residual = np.asarray(i_out, dtype=float) - (slope * np.asarray(i_in, dtype=float) + intercept)
     return float(np.max(np.abs(residual))) / (slope * full_scale) * 100.0
 

@@ -161,6 +161,12 @@ Wiring capacitance
 Testbenches
 -----------
 
+Flat transfer under another BLAS kernel
+   Least squares on a flat transfer gave a slope of -8.8e-22 with the
+   machine's OpenBLAS settings and +1.7e-21 without them, so a dead output
+   printed an attenuation of 420 dB in one environment and failed in the
+   other. A slope below 1e-5 (100 dB) now counts as no transfer.
+
 Start-up reference copy dead with the kick cut
    Once the half-supply references of the fixture followed the ramped
    supply, the operating point of the start-up testbench no longer

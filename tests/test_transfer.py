@@ -101,3 +101,9 @@ def test_nan_sweep_point_raises():
     sweep[3] = np.nan
     with pytest.raises(MeasurementError):
         transfer_figures(sweep, SWEEP / 30)
+
+
+@pytest.mark.parametrize("slope", [1.7e-21, -8.8e-22])
+def test_rounding_slope_of_a_flat_line_is_no_attenuation(slope):
+    with pytest.raises(MeasurementError, match="not positive"):
+        attenuation_db(slope)
