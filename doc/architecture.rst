@@ -226,7 +226,24 @@ sink_reference     xmc, xpr, xpc, xnr                          0.13
 The DAC must hold four sigma of this offset, with the sigma from 300 samples,
 plus the systematic offset of each corner, inside its least half-span.
 ``make dac-mismatch`` runs the 300 samples on the extracted core and bias and
-records them in ``runs/dac_mismatch.txt``.
+records them in ``runs/dac_mismatch.txt``: 6.65 nA sigma, and every sample
+covered. The least half-span is the nominal span of each corner, less the
+5.3 % that mismatch took from the least of the 300 spans at typical.
+
+=========  =========  ==========  ==========  ===========
+Corner     Span, nA   Least half  Systematic  Four sigma
+                      span, nA    offset, nA  plus offset
+=========  =========  ==========  ==========  ===========
+typical    80.6       38.2        -0.76       27.4
+slow_cold  74.5       35.3        -0.34       26.9
+fast_hot   90.1       42.7        +0.34       26.9
+=========  =========  ==========  ==========  ===========
+
+The spans and systematic offsets are from the dac testbench in the CI run of
+``signoff run signoff/divimo.toml`` (core and bias extracted). The 30 CI
+seeds give 6.67 nA on the same netlist, so the project row dac_offset_sigma
+bounds their sigma at 8.0 nA, a little under the 8.7 nA that slow_cold
+allows.
 
 Layout
 ------
@@ -273,6 +290,7 @@ corners and at nine crossings: sf and fs, tt at 3.0 and 3.6 V, slow at 70 C,
 fast at 0 C, fast and hot at 3.0 V, and the passives at the corner opposite
 the transistors. Every block started and worked at each of them
 (``runs/crossings.txt``, schematic). The unit current ran from 208 to 317 nA,
-``I_DREF`` from 85 to 121 nA, the LSB from 1.21 to 1.22 nA with ``I_DREF``
-held at 100 nA, the core attenuation from 29.51 to 29.57 dB, and the
-untrimmed core offset stayed within 111 pA at the output.
+``I_DREF`` from 85 to 121 nA, the LSB from 1.30 to 1.31 nA with ``I_DREF``
+held at 100 nA, the core attenuation from 29.50 to 29.55 dB, and the
+untrimmed core offset stayed within 102 pA at the output with the 250 nA
+bias stand-in.

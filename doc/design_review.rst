@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second set of cases was
-worked through the plan later. Each row gives the failing case, its severity,
-the fix or the reason for none, and the test or run that covers it. Figures
-are from the schematic; the run is named in each row.
+The plan was reviewed before design work, a second set of cases was worked
+through it later, and the first cut and the plan for mismatch, layout and
+the model were reviewed after that. Each row gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it.
+Each figure names its run and says whether it comes from the schematic or
+from the extracted core and bias.
 
 First review
 ------------
@@ -38,13 +40,12 @@ First review
    * - R3
      - Small matching areas gave 18 to 24 nA of random input offset.
      - serious
-     - The pair, the input devices and the output mirrors are long and large
-       (pair units 24/48 um, output mirrors at L = 100 to 120 um). The
-       measured random offset is 13.2 nA sigma at the input, above the 8.4 nA
-       of the plan, and the DAC still covers the worst of 30 samples with
-       393 pA to spare at the output.
-     - row dac_covers_offset (30 samples) and the untrimmed offset printed by
-       the dac testbench.
+     - The output-stage sinks mirror a strong-inversion sink reference, and
+       the output devices are long and wide (see M1). The untrimmed offset
+       is 6.65 nA sigma at the input over 300 samples, below the 8.4 nA of
+       the plan (``make dac-mismatch``, extracted core and bias).
+     - row dac_covers_offset (30 samples), project row dac_offset_sigma,
+       ``runs/dac_mismatch.txt``.
    * - R4
      - Attenuation as a fitted slope hides curvature, so 25 nA could give
        less than 500 pA after offset.
@@ -132,8 +133,143 @@ Second review
      - Rows required on the extracted core could be judged on the schematic
        core when both definitions of core are loaded.
      - moderate
-     - Not built yet, because no block is drawn. When core is drawn, the
-       testbenches take core from the configuration only, an analog
-       configuration runs the linearity and 27 C trim rows on the extracted
-       core, and a second definition of core fails the run.
-     - open item ``extracted_core`` in ``signoff/pending``.
+     - The testbenches and the trim command include ``circuits/divimo.spice``
+       only, and core and bias come from the configuration with their layout
+       keys, so every row of ``signoff/divimo.toml`` runs on their
+       extractions. Every post script and the trim command fail their run
+       when a subcircuit is defined twice.
+     - tests ``test_second_definition_through_nested_include_fails`` and
+       ``test_post_checks_the_run_folder``; the notes of ``signoff run
+       signoff/divimo.toml`` name the extracted cells.
+
+First-cut review
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - 300 samples at typical gave 16.8 nA sigma of untrimmed input offset
+       and 9 dies that the DAC could not trim, while the 30 CI seeds read
+       13.2 nA and all passed.
+     - serious
+     - A breakdown by device group showed the output stage as the source
+       (split 11.4, class A 9.9, secout sink 6.1 nA of 14.7 nA over 100
+       seeds). The sinks now mirror a strong-inversion sink reference whose
+       errors cancel in the output, the output devices are longer and
+       wider, and the bridging path and class A source idle at 100 nA. The
+       DAC LSB rose 7.8 % with units of twice the area. Over 300 samples the
+       sigma is 6.65 nA, the offset lies from -23.1 to +17.9 nA, every die
+       is covered with at least 551 pA to spare at the output, and the
+       worst step is 1.62 nA (extracted core and bias).
+     - ``make dac-mismatch`` (``runs/dac_mismatch.txt``), ``make
+       mismatch-breakdown`` (``runs/mismatch_breakdown.txt``), project row
+       dac_offset_sigma, row dac_covers_offset.
+   * - M2
+     - The trim rows judged only the nominal die, and the make target that
+       ran them on 30 samples marked its 150 pA row as stretch.
+     - serious
+     - The locked rows offset_trimmed_mismatch,
+       offset_over_temperature_mismatch, its stretch and
+       main_figure_mismatch run in CI on the 30 fixed seeds, each die with
+       its own 27 C code. ``make trim-mismatch`` runs the same rows from
+       ``signoff/divimo.toml`` and marks nothing as stretch.
+     - the four locked rows.
+   * - M3
+     - The dead-circuit floors were keyed by corner name, so every testbench
+       failed at a corner of any other name.
+     - moderate
+     - The floors are the least values over process, supply and
+       temperature, whatever the corner is called.
+     - test ``test_floors_serve_a_corner_of_any_name``.
+   * - M4
+     - The readout node sat at vdd/2 while vdd ramped from 0 V, so -7.6 uA
+       flowed at ``out`` at t = 0.
+     - minor
+     - The half-supply references and the trim levels follow the bench
+       supply. The output current at t = 0 is now 0 A (function testbench,
+       typical, extracted core).
+     - rows function_typical, function and startup_bias.
+
+Review of the mismatch, layout and model plan
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A start-up fault that patches only the bias schematic stops reaching
+       any run once the bias is simulated from its extraction.
+     - serious
+     - ``startup_cut`` patches ``circuits/bias.spice`` and ``layout/bias.py``
+       alike and rebuilds the GDS, so LVS still matches and the extraction
+       carries the cut kick. The start-up testbench takes its running
+       reference from an operating point, so a dead start fails the row
+       instead of voiding the run.
+     - faults check of ``signoff run signoff/divimo.toml`` (startup_cut on
+       row startup_bias).
+   * - L2
+     - The kit's LU.b deck passes an N+ area of which any part lies within
+       20 um of a tie, so a long device tied at one end passes.
+     - serious
+     - ``python3 -m divimo.layout_rules`` measures the distance from every
+       part of every N+ area outside a well, and the wide-line spacing, on
+       each drawn cell. Project rows hold them at 20 um and at the rule.
+     - rows tie_distance and wide_space_margin in ``signoff/core.toml`` and
+       ``signoff/bias.toml``; planted layout fault ``core_tie_short`` (tie
+       strips 20 um long, 150 um measured) on row tie_distance; planted
+       fault ``bias_mirror_drain`` on LVS.
+   * - L3
+     - The core's mirrors of the bias unit cannot share its unit geometry,
+       and quantising the class A reference moves the offset by up to
+       37 nA.
+     - moderate
+     - The core copies ``nbias`` once and its sinks mirror the local
+       reference ``xnr``. Every NMOS copy is drawn in the bias unit's
+       orientation, and ``xmka``, ``xmn`` and ``xmkb`` form one
+       common-centroid group with ``xmn`` centred along its length. The
+       class A reference keeps its exact length (368.6 um on the grid).
+     - 300-sample run on the extracted netlist (``runs/dac_mismatch.txt``).
+   * - L4
+     - The model's block benches cannot find the tail, secout and class A
+       currents in the flat extracted core.
+     - moderate
+     - Not built yet. The block benches will run the schematic sub-blocks
+       at the same corner, which a capacitance-only extraction leaves
+       unchanged at DC.
+     - open item ``model_bench`` in ``signoff/pending``.
+   * - L5
+     - The readout's 10 kOhm resistor would give most of the integrated
+       noise.
+     - moderate
+     - Not built yet. The noise deck will make the resistor noiseless and
+       say so.
+     - open item ``model_bench`` in ``signoff/pending``.
+   * - L6
+     - 30 seeds read 0.79 of the 300-sample sigma on the first cut, so a
+       30-sample bound could pass a design that fails over 300 samples.
+     - moderate
+     - The ratio was measured again on the extracted core and bias: the 30
+       seeds give 6.67 nA against 6.65 nA over 300. The project row bounds
+       the 30-sample sigma at 8.0 nA, under the 8.7 nA that the least DAC
+       half-span (35.3 nA at slow_cold) allows for four sigma beside the
+       systematic offset.
+     - project row dac_offset_sigma, ``make dac-mismatch``.
+   * - L7
+     - The datasheet's input under ``build/`` is emptied by every run.
+     - moderate
+     - Not built yet. A make target will copy the values of a recorded run
+       into ``runs/`` for the generator.
+     - open item ``datasheet`` in ``signoff/pending``.

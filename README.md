@@ -33,48 +33,93 @@ design are in [doc/design_notes.rst](doc/design_notes.rst).
 
 ## Results
 
-Every figure below comes from the schematic, in the run `signoff run signoff/divimo.toml` of `.ci/run` (typical, slow_cold and fast_hot corners, 30 fixed-seed mismatch samples at typical). No block is drawn yet, so no figure is from an extracted layout. The worst value over the corners, the `vctrl` points and the samples is shown. The verdict of that run is `SIGNOFF OPEN`, because the model row is open. In the same run the untrimmed input offset has a sigma of 13.2 nA and lies between -25.4 and +23.2 nA over the 30 samples of the dac testbench.
+Every figure below comes from the run `signoff run signoff/divimo.toml` of
+`.ci/run` in a clean clone (typical, slow_cold and fast_hot corners, 30
+fixed-seed mismatch samples at typical). The core and the bias were
+simulated from their extracted layouts (capacitance only) and the trim DAC
+from its schematic, which is why signoff marks the rows "on the schematic".
+The worst value over the corners, the `vctrl` points, the temperatures and
+the samples is shown. The verdict of that run is `SIGNOFF OPEN`, because the
+model row is open, and the planted start-up fault was caught.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Attenuation, source, vctrl +-10 mV | at least 28, at most 31 | 29.559 | dB | fast_hot vctrl_error=0.01 | met, schematic |
-| Attenuation, sink, vctrl +-10 mV | at least 28, at most 31 | 29.534 | dB | fast_hot vctrl_error=0.01 | met, schematic |
-| Nonlinearity, source | at most 3 | 0.032087 | % | slow_cold | met, schematic |
-| Nonlinearity, sink | at most 3 | 0.06054 | % | slow_cold | met, schematic |
-| Source and sink difference | at most 1.5 | 0.045607 | dB | slow_cold | met, schematic |
-| Nonlinearity, source, typical (stretch) | at most 1 | 0.025882 | % | typical | met, schematic |
-| Nonlinearity, sink, typical (stretch) | at most 1 | 0.043739 | % | typical | met, schematic |
-| Offset after trim, 27 C | at most 50 | 18.894 | pA | fast_hot temp=27 | met, schematic |
-| Offset at 0 and 70 C, 27 C code | at most 150 | 32.366 | pA | typical temp=70 | met, schematic |
-| Offset at 0 and 70 C (stretch) | at most 50 | 32.366 | pA | typical temp=70 | met, schematic |
-| Least output at +-25 nA | at least 500 | 800.33 | pA | typical temp=70 | met, schematic |
-| DAC monotonic, 30 samples | at least 1 | 1 |  | typical sample 1 | met, schematic |
-| DAC covers offset, 30 samples | at least 0 | 392.8 | pA | typical sample 24 | met, schematic |
-| Largest DAC step | at most 2 | 1.3821 | nA | fast_hot | met, schematic |
-| Largest DAC step, 30 samples | at most 2 | 1.7924 | nA | typical sample 13 | met, schematic |
-| Power, typical | at most 70 | 13.264 | uW | typical | met, schematic |
-| Start-up, bias ratio | at least 0.95, at most 1.05 | 1 |  | typical supply_ramp_us=1 | met, schematic |
-| Start-up, settling | at most 100 | 65.479 | us | slow_cold supply_ramp_us=1 | met, schematic |
-| Function, typical | at most 1.5 | 0.021677 | dB | typical | met, schematic |
-| Function, every corner | at most 1.5 | 0.031828 | dB | slow_cold | met, schematic |
-| Model against transistors | at most 0.3 | none | dB |  | open, model not built |
-| DAC span drift (project row) | at most 10 | 0.8737 | % | slow_cold | met, schematic |
-| Offset after trim, vctrl +-10 mV (project row) | at most 50 | 19.36 | pA | fast_hot temp=27 vctrl_error=0.01 | met, schematic |
-| Least output, vctrl +-10 mV (project row) | at least 500 | 799.84 | pA | typical temp=70 vctrl_error=-0.01 | met, schematic |
-| DAC covers offset, vctrl +-10 mV (project row) | at least 0 | 392.1 | pA | typical vctrl_error=0.01 sample 24 | met, schematic |
+| Attenuation, 0 to +300 nA, vctrl nominal and +-10 mV | at least 28, at most 31 | 29.549 | dB | fast_hot vctrl_error=0.01 | met |
+| Attenuation, 0 to -300 nA, vctrl nominal and +-10 mV | at least 28, at most 31 | 29.525 | dB | fast_hot vctrl_error=0.01 | met |
+| Nonlinearity of full-scale output, 0 to +300 nA | at most 3 | 0.031243 | % | slow_cold | met |
+| Nonlinearity of full-scale output, 0 to -300 nA | at most 3 | 0.057265 | % | slow_cold | met |
+| Source and sink attenuation difference | at most 1.5 | 0.043701 | dB | slow_cold | met |
+| Nonlinearity, source direction, typical (stretch) | at most 1 | 0.024918 | % | typical | met (stretch) |
+| Nonlinearity, sink direction, typical (stretch) | at most 1 | 0.041451 | % | typical | met (stretch) |
+| Output offset magnitude after trim, at 27 C | at most 50 | 17.716 | pA | typical temp=27 | met |
+| Output offset magnitude at 0 and 70 C with the 27 C code | at most 150 | 42.629 | pA | typical temp=0 | met |
+| Output offset magnitude at 0 and 70 C with the 27 C code (stretch) | at most 50 | 42.629 | pA | typical temp=0 | met (stretch) |
+| Least output magnitude for +-25 nA input with the 27 C code, at 0, 27 and 70 C | at least 500 | 792.66 | pA | typical temp=0 | met |
+| Output offset magnitude after trim at 27 C, every mismatch sample | at most 50 | 20.818 | pA | typical temp=27 sample 7 | met |
+| Output offset magnitude at 0 and 70 C with the 27 C code, every mismatch sample | at most 150 | 61.481 | pA | typical temp=70 sample 18 | met |
+| Output offset magnitude at 0 and 70 C with the 27 C code, every mismatch sample (stretch) | at most 50 | 61.481 | pA | typical temp=70 sample 18 | missed (stretch) |
+| Least output magnitude for +-25 nA input with the 27 C code, at 0, 27 and 70 C, every mismatch sample | at least 500 | 771.87 | pA | typical temp=70 sample 18 | met |
+| DAC monotonic in every mismatch sample (1 = yes) | at least 1 | 1 |  | typical sample 1 | met |
+| DAC range beyond the untrimmed output offset, every mismatch sample | at least 0 | 721.47 | pA | typical sample 5 | met |
+| Largest input-referred DAC step | at most 2 | 1.4687 | nA | fast_hot | met |
+| Largest input-referred DAC step, every mismatch sample | at most 2 | 1.5871 | nA | typical sample 17 | met |
+| Supply power, zero input, after start-up | at most 70 | 15.093 | uW | typical | met |
+| Reference current after a 1 us and a 1 ms supply ramp, over the current reached from a start in the on state | at least 0.95, at most 1.05 | 1 |  | typical supply_ramp_us=1 | met |
+| Reference settled within 2 % after the supply ramp ends | at most 100 | 14.561 | us | slow_cold supply_ramp_us=1 | met |
+| Whole circuit, attenuation error from 29.54 dB, typical | at most 1.5 | 0.031086 | dB | typical | met |
+| Whole circuit, attenuation error from 29.54 dB, every corner | at most 1.5 | 0.040496 | dB | slow_cold | met |
+| Model against transistors, attenuation in each direction | at most 0.3 |  | dB |  | open, model not built |
+| DAC span at 0 and 70 C against its 27 C value | at most 10 | 0.76557 | % | fast_hot | met |
+| Output offset after trim at 27 C, vctrl 10 mV off nominal | at most 50 | 18.965 | pA | typical temp=27 vctrl_error=-0.01 | met |
+| Least output magnitude for +-25 nA input, vctrl 10 mV off nominal, at 0, 27 and 70 C | at least 500 | 791.37 | pA | typical temp=0 vctrl_error=-0.01 | met |
+| DAC range beyond the untrimmed output offset, vctrl 10 mV off nominal, every mismatch sample | at least 0 | 720.32 | pA | typical vctrl_error=0.01 sample 5 | met |
+| Sigma of the untrimmed input offset over the mismatch samples | at most 8 | 6.6666 | nA | typical, sigma of 30 samples | met |
 
-Figures recorded outside CI, also from the schematic: the trim testbench on 30 mismatch samples gives at most 106 pA of offset at 70 C and 65 pA at 0 C with the 27 C code, and at least 724 pA at +-25 nA (`make trim-mismatch`, `runs/trim_mismatch.txt`). The block testbenches work at all twelve corner crossings (`make crossings`, `runs/crossings.txt`).
+The untrimmed input offset has a sigma of 6.65 nA over 300 mismatch samples
+and lies between -23.1 and +17.9 nA; the DAC covers every sample, with at
+least 551 pA to spare at the output, and its worst step is 1.62 nA
+(`make dac-mismatch`, `runs/dac_mismatch.txt`, core and bias extracted).
+The 30 samples of CI give 6.67 nA. The least DAC half-span is 35.3 nA at
+slow_cold, 38.2 nA at typical and 42.7 nA at fast_hot (the nominal span of
+each corner in the CI run, less the 5.3 % that mismatch took from the least
+of the 300 spans at typical), and the systematic offset there is -0.34,
+-0.76 and +0.34 nA, so four sigma fits at every corner with at least 8 nA to
+spare. The stretch row
+for the offset over temperature on the mismatch samples is missed: 5 of the
+60 values lie above 50 pA, the worst at 61.5 pA.
+
+| Cell | Size | Area | Largest tie distance | Least wide-line margin |
+|---|---|---|---|---|
+| core | 549.9 x 208.4 um | 114623 um2 | 13.7 um | 0.06 um |
+| bias | 90.6 x 205.1 um | 18575 um2 | 11.8 um | 0.13 um |
+
+Both cells are DRC and LVS clean (`signoff run signoff/core.toml` and
+`signoff run signoff/bias.toml`, both `SIGNOFF PASS`), and each catches its
+planted layout fault. The trim DAC is not drawn.
+
+![core layout](doc/core_layout.png)
+
+![bias layout](doc/bias_layout.png)
+
+Figures recorded outside CI: the block testbenches work at all twelve corner
+crossings (`make crossings`, `runs/crossings.txt`, schematic), and the trim
+testbench on the 30 mismatch samples is in `runs/trim_mismatch.txt`
+(`make trim-mismatch`).
 
 ## Set-up
 
-The project needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
-with numpy and pytest, and `signoff`, the sign-off tool that judges every
-figure. Only `SIGNOFF PASS` from `signoff` is signed off. Any other verdict,
-`SIGNOFF OPEN` included, is not.
+The project needs ngspice, KLayout with its Python module, Magic and Netgen,
+the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, pytest and
+klayout, and `signoff`, the sign-off tool that judges every figure. Only
+`SIGNOFF PASS` from `signoff` is signed off. Any other verdict,
+`SIGNOFF OPEN` included, is not. The specification names scipy as well; the
+measurement code needs only numpy, so scipy is not installed.
 
-Run the function testbench at typical:
+Build the layouts of the core and the bias, then run the function testbench
+at typical:
 
 ```
+make gds
 signoff sim signoff/divimo.toml function --corner typical
 ```
 
@@ -84,16 +129,19 @@ Run the tests of the measurement code:
 python3 -m pytest -q tests
 ```
 
-`make signoff` runs `signoff run` on every configuration in `signoff/`,
-`make sim BENCH=trim CORNER=fast_hot` runs one testbench at one corner,
-`make crossings` runs the block testbenches at the corner crossings, and
-`make trim-mismatch` records the trim testbench on 30 mismatch samples.
-The specification names scipy as well; the measurement code needs only
-numpy, so scipy is not installed.
+| Command | What it does |
+|---|---|
+| `make signoff` | `signoff run` on every configuration in `signoff/` |
+| `make sim BENCH=trim CORNER=fast_hot` | one testbench at one corner |
+| `make pictures` | the layout pictures in `doc/` |
+| `make crossings` | the block testbenches at the corner crossings (`runs/crossings.txt`) |
+| `make trim-mismatch` | the trim testbench on the 30 mismatch samples (`runs/trim_mismatch.txt`) |
+| `make dac-mismatch` | the dac testbench on 300 mismatch samples (`runs/dac_mismatch.txt`) |
+| `make mismatch-breakdown` | the untrimmed offset with mismatch on one device group at a time (`runs/mismatch_breakdown.txt`) |
 
 ## Open items
 
 `signoff/pending` lists every row that is not met yet and every part that is
-not built yet: the layouts of core and bias with their extraction, the
-model and its testbench, the datasheet, and the planted layout and model
-faults. CI prints that list.
+not built yet: the model and its testbench with the model_agreement row, the
+planted fault that moves a figure of the model, and the datasheet. CI prints
+that list.
