@@ -49,8 +49,9 @@ Untrimmed offset of 16.8 nA sigma
    so the errors of the reference chain cancel in the output. The split,
    class A and secout devices were widened and lengthened, and the bridging
    path and class A source idle at 100 nA, the least that the plan allows.
-   The same breakdown now gives 6.7 nA, with the pair (3.7 nA) the largest
-   term (``runs/mismatch_breakdown.txt``).
+   The same breakdown now gives 6.3 nA, with the pair (3.6 nA) the largest
+   term (``runs/mismatch_breakdown.txt``), and 300 samples on the extracted
+   core and bias give 6.65 nA (``runs/dac_mismatch.txt``).
 
 Split ratio and common centroid
    A 1:5 split with a 1:5 transconductor mirror gave 6.6 nA in the
@@ -60,10 +61,22 @@ Split ratio and common centroid
    without halves, and pays for it with longer split units.
 
 Class A reference width off the grid
-   The offset null at typical asked for ``xmn`` 7.409 um wide, which is not
-   on the 5 nm grid. The PCell floors it to 7.405 um, which moves the output
-   by 57 pA. The schematic and the layout both use 7.41 um, which leaves
-   +21 pA at typical (core testbench, 250 nA bias stand-in).
+   The offset null at typical once asked for ``xmn`` 7.409 um wide, which is
+   not on the 5 nm grid, and the PCell silently floors it to 7.405 um, which
+   moved the output by 57 pA. The null is now set by the length of ``xmn``
+   (368.6 um), and every width and length is on the grid.
+
+Offset drift of 250 pA over temperature
+   The first repaired core drifted from +195 pA at 0 C to -245 pA at 70 C
+   untrimmed (operating point at tt, schematic), so a die trimmed at 27 C
+   would have missed the 150 pA row. The 4 um wide reference ``xnr`` gains
+   current against the wide sinks as it warms, and the 12 um fold diode
+   against its 6 um source halves. The fold diode is now two 6 um halves,
+   ``xnr`` is 8/188 um, and the secout sink halves are 9 um wide against
+   6.2 um for ``xmn``, which balances the drift of the tail and of the pair
+   identity. The untrimmed offset now stays within +-102 pA at every
+   crossing (``runs/crossings.txt``, 250 nA bias stand-in), and the trimmed
+   offset within 62 pA at 0 and 70 C over the 30 samples (CI run).
 
 Bias
 ----
@@ -144,6 +157,12 @@ Spacing to the wells
    A substrate tie 0.2 um from a PMOS well broke NW.f, and an nBuLay 0.8 um
    from a turned tie row broke NBL.b. The bias column moved 1 um and the top
    row of the core 3.5 um.
+
+Gate contacts on the wrong device
+   Adding an offset along the length to centre ``xmn`` reused ``x`` as the
+   loop variable of the gate contacts, so every terminal after the loop was
+   drawn at the last contact and the core came out 1043 um wide. The loop
+   variable was renamed and the core is 550 um wide.
 
 Tie strips beside the gates
    Drawn lying down, ptap1 and ntap1 put their Metal1 0.03 um from the Activ

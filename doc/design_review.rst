@@ -6,7 +6,9 @@ through it later, and the first cut and the plan for mismatch, layout and
 the model were reviewed after that. Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 Each figure names its run and says whether it comes from the schematic or
-from the extracted core and bias.
+from the extracted core and bias. "CI run" means ``signoff run
+signoff/divimo.toml`` in ``.ci/run``, with the core and the bias extracted and
+the trim DAC as schematic.
 
 First review
 ------------
@@ -24,18 +26,20 @@ First review
      - A bridging path idling at 20 nA against 11.9 nA of full-scale output
        swings by +-60 % and gives several dB between source and sink.
      - serious
-     - The bridging units and the class A source idle at 120 nA. The output
+     - The bridging units and the class A source idle at 100 nA. The output
        stage is current mode (mirrors and a fixed size split), so its swing
-       does not enter the gain. Nonlinearity is below 0.07 % and the
-       source/sink difference below 0.05 dB at every corner.
+       does not enter the gain. Nonlinearity is below 0.06 % and the
+       source/sink difference below 0.05 dB at every corner (CI run).
      - rows nonlinearity_source, nonlinearity_sink and source_sink_difference
        (``signoff run``); model_agreement is pending until the model exists.
    * - R2
      - A 1.5 nA LSB with 5 % units exceeds the 2 nA step at the major carry
        under mismatch.
      - serious
-     - LSB 1.21 nA at typical, units of 72 um2 (NMOS) and 24 um2 (PMOS)
-       with about 2.4 % sigma. Worst step 1.79 nA over 30 samples.
+     - LSB ``I_DREF / 77``, 1.30 to 1.31 nA with 100 nA of ``I_DREF``
+       (``make crossings``, schematic), units of 144 um2 (NMOS) and 48 um2
+       (PMOS). Worst step 1.62 nA over 300 samples (``make dac-mismatch``)
+       and 1.47 nA without mismatch at fast_hot (CI run).
      - rows dac_step and dac_step_mismatch.
    * - R3
      - Small matching areas gave 18 to 24 nA of random input offset.
@@ -50,8 +54,9 @@ First review
      - Attenuation as a fitted slope hides curvature, so 25 nA could give
        less than 500 pA after offset.
      - serious
-     - Curvature is below 0.07 %, and the least output at +-25 nA with the
-       27 C code is 800 pA or more on the nominal die at 0, 27 and 70 C.
+     - Curvature is below 0.06 %, and the least output at +-25 nA with the
+       27 C code is 792 pA on the nominal die and 771 pA over the 30
+       samples at 0, 27 and 70 C (CI run).
      - row main_figure; ``make trim-mismatch`` records 30 samples.
    * - R5
      - A weak-inversion transconductor made the gain follow rppd and
@@ -59,7 +64,8 @@ First review
      - serious
      - The gain is a product of size ratios (``2ak / (1 + k + 2a)``, the
        transconductor mirror and the bridging split), so it holds within
-       29.51 to 29.56 dB at every corner and both ``vctrl`` extremes.
+       29.50 to 29.55 dB at every corner and both ``vctrl`` extremes (CI
+       run).
      - attenuation rows at three corners; ``make crossings`` with the
        passives at the corner opposite the transistors.
    * - R6
@@ -67,7 +73,8 @@ First review
        by over 100 nA.
      - serious
      - Every quiescent current is a mirror of the bias unit. ``vctrl`` moves
-       the untrimmed output offset by about 0.7 pA per 10 mV.
+       the trimmed output offset by about 1.2 pA per 10 mV (trim testbench
+       at typical, ``runs/trim_mismatch.txt``, extracted core and bias).
      - attenuation rows at ``vctrl_error`` +-10 mV, offset_trimmed at every
        corner, project rows offset_trimmed_vctrl and main_figure_vctrl,
        ``make crossings`` at tt 3.0 V and 3.6 V.
@@ -95,9 +102,10 @@ First review
        trimmed with a large code drifts past 150 pA.
      - moderate
      - The DAC reference is temperature flat (``I_DREF`` within 1 % over 0
-       to 70 C). The DAC span moves by 0.64 % at typical.
-     - project row dac_span_drift; ``make trim-mismatch`` records the trim
-       testbench on 30 samples at 0 and 70 C (worst 106 pA at 70 C).
+       to 70 C). The DAC span moves by at most 0.77 % (CI run).
+     - project row dac_span_drift; locked row
+       offset_over_temperature_mismatch (worst 61.5 pA at 70 C over the 30
+       samples, CI run and ``runs/trim_mismatch.txt``).
 
 Second review
 -------------
@@ -125,8 +133,8 @@ Second review
        range, and no row ran offset or coverage off nominal ``vctrl``.
      - serious
      - ``vctrl`` drives gates only and every current is a mirror, so the
-       offset moves by about 0.7 pA per 10 mV (dac testbench, typical,
-       schematic).
+       trimmed offset moves by about 1.2 pA per 10 mV (trim testbench at
+       typical, extracted core and bias).
      - project rows offset_trimmed_vctrl, main_figure_vctrl and
        dac_covers_offset_vctrl.
    * - S3
