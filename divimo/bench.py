@@ -8,9 +8,10 @@ from .dac import CODES, dac_figures
 from .errors import MeasurementError
 from .guard import check_alive
 from .netlist import check_single_definitions
+from .recovery import mean_over_time, recovery
 from .report import print_figures
 from .spicedata import read_table
-from .transfer import transfer_figures
+from .transfer import STEP, direction, fit_line, transfer_figures
 
 NOMINAL_DB = 20 * np.log10(30)
 
@@ -28,13 +29,22 @@ def alive_bias(ibias):
     return ibias_na
 
 
+def input_figures(i_in, v_in):
+    """Input pin voltage at zero input, and the input resistance from the points at -25, 0 and +25 nA."""
+    points = STEP * np.arange(-1, 2)
+    voltages = direction(i_in, v_in, points)
+    slope, _ = fit_line(points, voltages)
+    return {"vin_v": float(voltages[1]), "rin_kohm": slope / 1e3}
+
+
 def linearity(path):
-    table = read_table(os.path.join(path, "linearity.dat"), ["i-sweep", "iout", "ibias"], rows=25)
+    table = read_table(os.path.join(path, "linearity.dat"), ["i-sweep", "iout", "ibias", "vin"], rows=25)
     ibias_na = alive_bias(table["ibias"])
     figures = transfer_figures(table["i-sweep"], table["iout"])
     check_alive("slope", min(figures["slope_source"], figures["slope_sink"]), expected("slope"))
     del figures["least_output_pa"]
     figures["ibias_na"] = ibias_na
+    figures.update(input_figures(table["i-sweep"], table["vin"]))
     return figures
 
 
@@ -52,13 +62,6 @@ def dac(path):
     figures["ibias_na"] = ibias_na
     figures["offset_untrimmed_na"] = figures["offset_untrimmed_pa"] / 1e3 / slope
     return figures
-
-
-def mean_over_time(time, value):
-    if time.size < 2 or not time[-1] > time[0]:
-        raise MeasurementError("averaging window holds fewer than two points")
-    area = np.sum((value[1:] + value[:-1]) * np.diff(time)) / 2
-    return float(area / (time[-1] - time[0]))
 
 
 def settle_time(time, current, start, band=0.02):
@@ -125,7 +128,13 @@ def function(path, edges=(1.5e-3, 2.5e-3, 3.5e-3)):
     }
 
 
-BENCHES = {"linearity": linearity, "dac": dac, "startup": startup, "function": function}
+BENCHES = {
+    "linearity": linearity,
+    "dac": dac,
+    "startup": startup,
+    "function": function,
+    "recovery": recovery,
+}
 
 
 def main(argv):

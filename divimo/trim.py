@@ -1,21 +1,18 @@
 import os
 import re
-import subprocess
-import sys
 
 import numpy as np
 
-from .bench import alive_bias, folder
+from .bench import alive_bias
 from .corners import expected
 from .dac import CODES, trim_search
+from .deck import SUPPLY, command_inputs, project_file, run_command, run_deck
 from .errors import MeasurementError
 from .guard import check_alive
-from .netlist import check_single_definitions
 from .report import print_figures
 from .spicedata import read_table
 
 SEARCH_TEMP = 27
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 SEARCH = """
 .param code=0
@@ -43,22 +40,8 @@ wrdata {table} iout ibias
 
 
 def simulate(path, name, header, analysis):
-    deck = os.path.join(path, f"{name}.sp")
-    includes = [os.environ["SIGNOFF_NETLIST"]] + [
-        os.path.join(ROOT, part) for part in ("benches/fixture.spice", "circuits/divimo.spice")]
-    with open(deck, "w") as handle:
-        handle.write(f"* divimo trim, {name}\n{header}")
-        handle.writelines(f".include {include}\n" for include in includes)
-        # the fixture holds defaults, so the corner's own parameters are given again after it
-        handle.writelines(line + "\n" for line in header.splitlines() if line.startswith(".param"))
-        handle.write("vsupply vdd_set 0 {vdd}\nrsupply vdd_set vdd 1\n" + analysis + ".end\n")
-    check_single_definitions(deck)
-    log = os.path.join(path, f"{name}.log")
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=path, stdout=output, stderr=subprocess.STDOUT)
-    text = open(log).read()
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", text):
-        raise MeasurementError(f"ngspice failed in {name}, see {log}")
+    includes = [os.environ["SIGNOFF_NETLIST"], project_file("benches/fixture.spice"), project_file("circuits/divimo.spice")]
+    run_deck(path, name, header, includes, SUPPLY + analysis)
 
 
 def at_temperature(header, temp):
@@ -68,9 +51,7 @@ def at_temperature(header, temp):
 
 
 def main():
-    path = folder()
-    with open(os.environ["SIGNOFF_HEADER"]) as handle:
-        header = handle.read()
+    path, header = command_inputs()
 
     simulate(path, "search", at_temperature(header, SEARCH_TEMP), SEARCH.format(table="search.dat"))
     search = read_table(os.path.join(path, "search.dat"), ["v-sweep", "iout", "ibias"], rows=len(CODES))
@@ -97,8 +78,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, KeyError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main)

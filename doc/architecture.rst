@@ -188,6 +188,11 @@ startup      operating point with the supply held on (the running state), then
 function     transient from power-up with electrode steps of 0, +300 and
              -300 nA and 10 us edges
 dac_drift    DAC span at 0, 27 and 70 C
+recovery     transient with a 20 us supply dip to 2.5 V at +100 nA, then
+             +-3 uA overloads of 2 ms, each followed by +-100 nA
+model        command (``python3 -m divimo.agreement``): the block testbenches,
+             the model, the whole circuit's linearity sweep and the noise
+             analysis at the same corner
 ===========  =================================================================
 
 Each DC testbench fails its run when the unit current, the slope or the DAC
@@ -244,6 +249,111 @@ The spans and systematic offsets are from the dac testbench in the CI run of
 seeds give 6.67 nA on the same netlist, so the project row dac_offset_sigma
 bounds their sigma at 8.0 nA, a little under the 8.7 nA that slow_cold
 allows.
+
+Model
+-----
+
+The model in ``divimo/model.py`` is the circuit's current balance written
+out. With ``I_p1`` the diode current, the copy ``k I_p1``, the halves ``I_7``
+and ``I_8`` and the level current ``I_9``:
+
+.. code-block:: text
+
+   I_9 = a (r I_7 - I_8),   I_7 + I_8 = I_t,   I_7 = I_p1 + I_in,   I_8 = k I_p1 + I_9
+
+   I_9 = a ((r - k) I_t + (1 + r) k I_in) / (1 + k + a (1 + r))
+
+   I_out = I_A - f (I_sk - m I_9)
+
+``r`` is the strength of the triode half over the saturated half, 1 by
+design, so that ``I_9 = a ((1 - k) I_t + 2k I_in) / (1 + k + 2a)``. ``m`` is
+the transconductor mirror (1/4), ``f`` the bridging share of the split (2/3),
+``I_sk`` the secout sink and ``I_A`` the class A source. The output offset is
+the sum of three named terms, ``I_A``, ``-f I_sk`` and the quiescent
+``f m I_9``, which cancel by design.
+
+The model bench takes every parameter from block testbenches that it runs at
+the same corner. The extracted core is one flat cell whose devices are
+renamed, and no port carries the tail, secout or class A current, so the
+block testbenches run the schematic sub-blocks with the extracted bias and
+the trim DAC around them. A capacitance-only extraction leaves DC unchanged.
+An operating point of the whole circuit on the schematic core gives the node
+voltages where the blocks meet and each device's current and gm/I. Each
+block is then swept alone with its neighbours' nodes held at those voltages:
+
+==================  ================================  ==============================
+Block testbench     Swept                             Read
+==================  ================================  ==============================
+input_stage         diode current, ``copy`` held      ``k``
+pair                current into ``copy``, ``in``      ``a`` and ``I_t``
+                    and ``firstout`` held
+output_stage        current out of ``firstout``,      ``m``, ``f``, ``I_sk``, ``I_A``
+                    ``out`` held at vdd/2
+trim_dac            each bit of either sign alone     the twelve element currents
+==================  ================================  ==============================
+
+The large-signal transfer solves the balance at each input point with the
+ratios and currents interpolated at that point's own operating currents, so
+the attenuation and the nonlinearity come from the 13 points of each
+direction, fitted as the transistors are. The same bench runs the whole
+circuit's linearity sweep on the extracted core and prints
+``agreement_db``, the larger of the two directions' differences in
+attenuation.
+
+The offset sigma of each device group is the sensitivity of the input
+offset to each device's strength error, times that error's sigma from the
+kit's sg13_hv mismatch coefficients (threshold and mobility over the square
+root of the area, 3 nm of width and length) with the device's gm/I from the
+operating point. A copy's error is its own less its reference's, scaled by
+the ratio of their gm/I. The DAC's levels are the sums of the measured
+element currents, from which the model takes the LSB, the span and the
+largest step, and the sigma of the major-carry step from the unit's
+mismatch.
+
+=========  ==========  ==========  =========  =========  =========
+Corner     Model, dB   Extracted,  Model,     Extracted  Agreement,
+           source      dB source   sink, dB   sink, dB   dB
+=========  ==========  ==========  =========  =========  =========
+typical    29.540      29.545      29.508     29.511     0.0054
+slow_cold  29.540      29.546      29.499     29.502     0.0056
+fast_hot   29.541      29.549      29.523     29.525     0.0079
+=========  ==========  ==========  =========  =========  =========
+
+The table is from the model bench of the recorded CI run (``runs/record``).
+The level ratio ``a`` reads 0.528 as a ratio of totals at the operating
+point, against 0.5 by size, and it falls with the pair's current, which is
+why the model solves the balance point by point instead of using the gain at
+the quiescent point. The model's nonlinearity (0.023 to 0.063 %) is of the
+order of the simulator's tolerance on the internal currents (``reltol`` of
+1e-4 on about 2 uA), so it bounds the nonlinearity rather than predicts it.
+
+The offset sigma of each group agrees with the recorded breakdown:
+
+==================  ===========================  ============================
+Group               Model, typical, nA           Breakdown, 100 seeds, nA
+==================  ===========================  ============================
+all                 6.62                         6.30
+pair                3.93                         3.61
+class_a             3.56                         3.41
+input_stage         2.11                         2.11
+split               2.07                         2.06
+secout_sink         1.89                         1.74
+firstout_mirror     1.51                         1.49
+tail                1.05                         1.01
+sink_reference      0.004                        0.13
+==================  ===========================  ============================
+
+The model's figures are from the model bench of the recorded CI run; the
+breakdown is ``runs/mismatch_breakdown.txt`` (schematic), and the 300-sample
+run of the extracted core and bias gives 6.65 nA in all. The model leaves
+out the bias block's own mismatch, which scales every current alike.
+
+The noise is the ``.noise`` density of the whole circuit with the electrode
+and the readout (sparse solver, as KLU has no noise analysis), integrated over
+0.1 to 25 Hz, the noise bandwidth of a 20 ms integration over a 10 s record.
+The readout resistor is noiseless in the noise deck (``noisy=0``). It would
+add little anyway, because ``out`` is a high-impedance current output and the
+readout current is taken from the source that holds the virtual node.
 
 Layout
 ------

@@ -225,3 +225,57 @@ Brace expressions in control lines
 ``>`` in a ``let``
    ngspice reads ``>`` in a ``.control`` line as output redirection. The DAC
    block testbench uses ``gt``.
+
+Model
+-----
+
+Device currents constant over a sweep
+   The output-stage block testbench read the same secout sink and class A
+   currents at every point of its DC sweep. An ``@device[ids]`` vector that
+   is not saved before the analysis holds only the value of the last
+   operating point. The block testbenches now save every device quantity
+   they use before the sweep.
+
+Block sweep too short for the planted level fault
+   The block sweeps first spanned a fixed fraction of the operating current.
+   With the level device in two units the model needed 418 nA in the output
+   stage against a sweep that ended at 249 nA, and the model bench failed
+   instead of moving its figure. The sweeps now reach a fixed current on each
+   side of the operating point (600 nA in the input stage, 400 nA in the
+   pair, 250 nA in the output stage), more than 300 nA at the input can move
+   them.
+
+Level current of one unit
+   The operating point took ``I_9`` from ``xm9`` alone, so a second unit
+   beside it halved the current that the sweeps were centred on. Every block
+   current is now the sum over the devices of its role, found by name
+   pattern (``xm9``, ``xm9b``).
+
+Input balance outside the sweep
+   The large-signal solve first bracketed the diode current between the
+   ends of the input-stage sweep. At the ends the copy current fell outside
+   the pair's sweep and the bracket failed. The balance is now a fixed-point
+   iteration from the middle of the sweep, which converges in a few steps
+   because the pair draws nearly the same current whatever the diode does.
+
+Last point of a block sweep
+   A DC sweep whose step is a rounded fraction of its span gave 80 of its
+   81 points. The block testbenches accept 80 or 81 points starting at the
+   first current, and fail otherwise.
+
+Noise totals of the kit's devices
+   ngspice 45 prints wrong integrated totals for the OSDI devices in the
+   ``noise2`` plot (13.2 pA for ``xm7a`` against 0.87 pA from its own
+   generator lines). The contributors are ranked by the root-sum-square of
+   their generator lines, whose sum agrees with the printed total within
+   1 %. A decade sweep from 0.1 Hz ends at 22.39 Hz, so the band is
+   integrated from a linear sweep of 0.1 to 25 Hz. The faradaic source has
+   no AC magnitude in the fixture, and the noise deck sets one with
+   ``alter``.
+
+Overload held too briefly
+   After a 1 ms overload of +3 uA the input node was still rising by
+   0.9 V/ms at fast_hot, because the electrode's 1 nF charges until the
+   input diode's drain junctions clamp ``in`` 0.4 to 0.5 V above vdd. The
+   recovery testbench holds the overload for 2 ms, after which ``in`` moves
+   by less than 0.1 mV over the last 0.2 ms at every corner.

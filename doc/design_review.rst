@@ -218,16 +218,21 @@ Review of the mismatch, layout and model plan
      - Fix
      - Covered by
    * - L1
-     - A start-up fault that patches only the bias schematic stops reaching
-       any run once the bias is simulated from its extraction.
+     - A circuit fault that patches only the schematic of a drawn block
+       stops reaching any run once the block is simulated from its
+       extraction.
      - serious
      - ``startup_cut`` patches ``circuits/bias.spice`` and ``layout/bias.py``
        alike and rebuilds the GDS, so LVS still matches and the extraction
-       carries the cut kick. The start-up testbench takes its running
+       carries the cut kick. ``level_two_units`` patches
+       ``circuits/unbalanced_pair.spice`` and ``layout/core.py`` alike and
+       rebuilds the core's GDS. The start-up testbench takes its running
        reference from an operating point, so a dead start fails the row
        instead of voiding the run.
-     - faults check of ``signoff run signoff/divimo.toml`` (startup_cut on
-       row startup_bias).
+     - faults check of ``signoff run signoff/divimo.toml``: startup_cut on
+       row startup_bias, and level_two_units (a second unit of the level
+       device in the schematic and in ``layout/core.py``, so a = 1, 26.4 dB
+       on the model and on the extracted core) on row attenuation_source.
    * - L2
      - The kit's LU.b deck passes an N+ area of which any part lies within
        20 um of a tie, so a long device tied at one end passes.
@@ -254,17 +259,27 @@ Review of the mismatch, layout and model plan
      - The model's block benches cannot find the tail, secout and class A
        currents in the flat extracted core.
      - moderate
-     - Not built yet. The block benches will run the schematic sub-blocks
-       at the same corner, which a capacitance-only extraction leaves
-       unchanged at DC.
-     - open item ``model_bench`` in ``signoff/pending``.
+     - The model bench runs the schematic sub-blocks at the same corner with
+       the extracted bias and the trim DAC around them, each swept alone
+       with its neighbours' nodes held at the whole circuit's operating
+       point. The whole circuit's own sweep uses the extracted core. The
+       noise ranking finds the flat core's devices by their terminal nets
+       and sizes to give their schematic names.
+     - locked row model_agreement at the three corners: 0.0054, 0.0056 and
+       0.0079 dB (CI run, model against the extracted core).
    * - L5
      - The readout's 10 kOhm resistor would give most of the integrated
        noise.
      - moderate
-     - Not built yet. The noise deck will make the resistor noiseless and
-       say so.
-     - open item ``model_bench`` in ``signoff/pending``.
+     - The noise deck makes the resistor noiseless (``noisy=0``) and fails
+       if it shows among the contributors. Read as the current of the
+       source that holds the virtual node, the resistor would add only
+       12 aA rms, because ``out`` is a high-impedance current output; the
+       1.29 pA/rtHz holds only for a reading of v(out) over 10 kOhm.
+     - the model bench's noise ranking, whose three largest contributors are
+       ``xp2``, ``xmn`` and ``xmt`` (13.7, 10.0 and 8.6 % of the output noise
+       power at typical, CI run); the rppd resistors and the MOS devices must
+       both be present or the run fails.
    * - L6
      - 30 seeds read 0.79 of the 300-sample sigma on the first cut, so a
        30-sample bound could pass a design that fails over 300 samples.

@@ -1,4 +1,5 @@
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -7,6 +8,7 @@ from divimo import MeasurementError, bench, trim
 from divimo.corners import expected
 
 SWEEP = 25e-9 * np.arange(-12, 13)
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
 def write_table(path, names, columns):
@@ -22,8 +24,8 @@ def typical(monkeypatch):
 
 def test_floors_serve_a_corner_of_any_name(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "sf")
-    write_table(tmp_path / "linearity.dat", ["i-sweep", "iout", "ibias"],
-                [SWEEP, SWEEP / 30, np.full(25, 210e-9)])
+    write_table(tmp_path / "linearity.dat", ["i-sweep", "iout", "ibias", "vin"],
+                [SWEEP, SWEEP / 30, np.full(25, 210e-9), np.full(25, 2.4)])
     assert bench.linearity(str(tmp_path))["ibias_na"] == pytest.approx(210)
     monkeypatch.delenv("SIGNOFF_CORNER")
     assert bench.linearity(str(tmp_path))["attenuation_sink_db"] == pytest.approx(29.5424, abs=1e-3)
@@ -40,19 +42,38 @@ def test_linearity_from_file(tmp_path, typical):
     figures = bench.linearity(str(tmp_path))
     assert figures["attenuation_source_db"] == pytest.approx(29.5424, abs=1e-3)
     assert figures["ibias_na"] == pytest.approx(250)
+    assert figures["vin_v"] == pytest.approx(2.2)
+    assert figures["rin_kohm"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("name, rin_kohm", [("linearity_rin.dat", 85.0), ("linearity_rin_negative.dat", -85.0)])
+def test_input_resistance_and_its_sign(tmp_path, typical, name, rin_kohm):
+    # the tables bend beyond 25 nA, so only the three points around zero give 85 kohm
+    (tmp_path / "linearity.dat").write_text((CASES / name).read_text())
+    figures = bench.linearity(str(tmp_path))
+    assert figures["rin_kohm"] == pytest.approx(rin_kohm, rel=1e-6)
+    assert figures["vin_v"] == pytest.approx(2.4, abs=1e-9)
+    assert figures["attenuation_sink_db"] == pytest.approx(29.5424, abs=1e-3)
+
+
+def test_linearity_without_input_voltage_fails(tmp_path, typical):
+    write_table(tmp_path / "linearity.dat", ["i-sweep", "iout", "ibias"],
+                [SWEEP, SWEEP / 30, np.full(25, 250e-9)])
+    with pytest.raises(MeasurementError, match="vin"):
+        bench.linearity(str(tmp_path))
 
 
 def test_linearity_dead_bias_fails(tmp_path, typical):
-    write_table(tmp_path / "linearity.dat", ["i-sweep", "iout", "ibias"],
-                [SWEEP, SWEEP / 30, np.full(25, 100e-9)])
+    write_table(tmp_path / "linearity.dat", ["i-sweep", "iout", "ibias", "vin"],
+                [SWEEP, SWEEP / 30, np.full(25, 100e-9), np.full(25, 2.4)])
     with pytest.raises(MeasurementError, match="dead"):
         bench.linearity(str(tmp_path))
 
 
 def test_linearity_flat_transfer_fails(tmp_path, typical):
     # a slope of 1/100 is well below half of 1/30
-    write_table(tmp_path / "linearity.dat", ["i-sweep", "iout", "ibias"],
-                [SWEEP, SWEEP / 100, np.full(25, 250e-9)])
+    write_table(tmp_path / "linearity.dat", ["i-sweep", "iout", "ibias", "vin"],
+                [SWEEP, SWEEP / 100, np.full(25, 250e-9), np.full(25, 2.4)])
     with pytest.raises(MeasurementError):
         bench.linearity(str(tmp_path))
 

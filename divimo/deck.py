@@ -1,0 +1,84 @@
+import os
+import re
+import subprocess
+import sys
+
+from .errors import MeasurementError
+from .netlist import SUBCKT, check_single_definitions
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SUPPLY = "vsupply vdd_set 0 {vdd}\nrsupply vdd_set vdd 1\n"
+FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted")
+
+
+def project_file(name):
+    return os.path.join(ROOT, name)
+
+
+def corner_parameters(header):
+    return [line for line in header.splitlines() if line.startswith(".param")]
+
+
+def run_deck(path, name, header, includes, body):
+    """Write NAME.sp in path from the corner header, the includes and the body, and run ngspice on it.
+
+    The header's .param lines are given again after the includes, because the fixture holds defaults.
+    """
+    deck = os.path.join(path, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(f"* divimo {name}\n{header}")
+        handle.writelines(f".include {include}\n" for include in includes)
+        handle.writelines(line + "\n" for line in corner_parameters(header))
+        handle.write(body)
+        handle.write(".end\n")
+    check_single_definitions(deck)
+
+    log = os.path.join(path, f"{name}.log")
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=path, stdout=output, stderr=subprocess.STDOUT)
+    with open(log, errors="replace") as handle:
+        text = handle.read()
+    if done.returncode != 0 or FAILURE.search(text):
+        raise MeasurementError(f"ngspice failed in {name}, see {log}")
+    return log
+
+
+def without_subcircuit(text, name, required=True):
+    """Netlist text with the definition of one subcircuit taken out.
+
+    A required subcircuit must be there exactly once, any other at most once.
+    """
+    kept, inside, found = [], False, 0
+    for line in text.splitlines(keepends=True):
+        match = SUBCKT.match(line)
+        if match and match.group(1).lower() == name.lower():
+            inside, found = True, found + 1
+            continue
+        if inside:
+            if re.match(r"^\s*\.ends\b", line, re.IGNORECASE):
+                inside = False
+            continue
+        kept.append(line)
+    if inside:
+        raise MeasurementError(f"subcircuit {name} has no .ends")
+    if found > 1 or (required and found != 1):
+        raise MeasurementError(f"subcircuit {name} is defined {found} times, expected once")
+    return "".join(kept)
+
+
+def run_command(main):
+    """Entry of a command bench: prints the error and exits 1 on any failure."""
+    try:
+        main()
+    except (MeasurementError, KeyError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+def command_inputs():
+    """Run folder and corner header text of a command bench."""
+    path = os.environ.get("SIGNOFF_DIR")
+    if not path:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        return path, handle.read()
