@@ -293,6 +293,9 @@ Review of the mismatch, layout and model plan
    * - L7
      - The datasheet's input under ``build/`` is emptied by every run.
      - moderate
-     - Not built yet. A make target will copy the values of a recorded run
-       into ``runs/`` for the generator.
-     - open item ``datasheet`` in ``signoff/pending``.
+     - ``make record`` copies the values, every printed figure and the
+       curves of the last ``signoff run`` into ``runs/record``, and
+       ``tools/datasheet.py`` reads only committed files.
+     - rebuilt check of ``signoff/divimo.toml``: ``make datasheet-check`` in
+       ``.ci/run`` regenerates ``doc/datasheet.rst`` into ``build/datasheet``
+       and signoff compares the two.

@@ -33,14 +33,18 @@ design are in [doc/design_notes.rst](doc/design_notes.rst).
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/divimo.toml` of
-`.ci/run` in a clean clone (typical, slow_cold and fast_hot corners, 30
-fixed-seed mismatch samples at typical). The core and the bias were
-simulated from their extracted layouts (capacitance only) and the trim DAC
-from its schematic, which is why signoff marks the rows "on the schematic".
-The worst value over the corners, the `vctrl` points, the temperatures and
-the samples is shown. The verdict of that run is `SIGNOFF OPEN`, because the
-model row is open, and the planted start-up fault was caught.
+Every figure below comes from `signoff run signoff/divimo.toml` (typical,
+slow_cold and fast_hot corners, 30 fixed-seed mismatch samples at typical),
+recorded in `runs/record` by `make record`; `.ci/run` repeats it in a clean
+clone. The core and the bias were simulated from their extracted layouts
+(capacitance only) and the trim DAC from its schematic, which is why signoff
+marks the rows "on the schematic". The worst value over the corners, the
+`vctrl` points, the temperatures and the samples is shown. The verdict of
+that run is `SIGNOFF PASS`, and both planted circuit faults (the cut
+start-up kick and the level device in two units) were caught. The rows from
+the DAC span drift down are the project's own. Every figure, with its minimum, typical and
+maximum and its source, is in the datasheet,
+[doc/datasheet.rst](doc/datasheet.rst).
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -68,12 +72,23 @@ model row is open, and the planted start-up fault was caught.
 | Reference settled within 2 % after the supply ramp ends | at most 100 | 14.561 | us | slow_cold supply_ramp_us=1 | met |
 | Whole circuit, attenuation error from 29.54 dB, typical | at most 1.5 | 0.031086 | dB | typical | met |
 | Whole circuit, attenuation error from 29.54 dB, every corner | at most 1.5 | 0.040496 | dB | slow_cold | met |
-| Model against transistors, attenuation in each direction | at most 0.3 |  | dB |  | open, model not built |
+| Model against transistors, attenuation in each direction | at most 0.3 | 0.0078975 | dB | fast_hot | met |
 | DAC span at 0 and 70 C against its 27 C value | at most 10 | 0.76557 | % | fast_hot | met |
 | Output offset after trim at 27 C, vctrl 10 mV off nominal | at most 50 | 18.965 | pA | typical temp=27 vctrl_error=-0.01 | met |
 | Least output magnitude for +-25 nA input, vctrl 10 mV off nominal, at 0, 27 and 70 C | at least 500 | 791.37 | pA | typical temp=0 vctrl_error=-0.01 | met |
 | DAC range beyond the untrimmed output offset, vctrl 10 mV off nominal, every mismatch sample | at least 0 | 720.32 | pA | typical vctrl_error=0.01 sample 5 | met |
 | Sigma of the untrimmed input offset over the mismatch samples | at most 8 | 6.6666 | nA | typical, sigma of 30 samples | met |
+| Time to within 1 % after a +3 uA input overload of 2 ms, at +100 nA | at most 3000 | 1807.3 | us | slow_cold | met |
+| Time to within 1 % after a -3 uA input overload of 2 ms, at -100 nA | at most 3000 | 730.03 | us | slow_cold | met |
+| Time to within 1 % after a 20 us supply dip to 2.5 V, at +100 nA | at most 1000 | 578.76 | us | slow_cold | met |
+
+The model bench builds the Python model (`divimo/model.py`) from block
+testbenches of the schematic sub-blocks at each corner and runs the whole
+circuit's sweep on the extracted core: the model's attenuation agrees within
+0.008 dB in both directions at every corner. Its offset sigma is 6.62 nA at
+typical, and the output noise is 2.30 pA rms over 0.1 to 25 Hz (69 pA
+referred to the input), mostly flicker noise of the input copy `xp2`, the
+class A reference `xmn` and the transconductor `xmt`.
 
 The untrimmed input offset has a sigma of 6.65 nA over 300 mismatch samples
 and lies between -23.1 and +17.9 nA; the DAC covers every sample, with at
@@ -109,11 +124,10 @@ testbench on the 30 mismatch samples is in `runs/trim_mismatch.txt`
 ## Set-up
 
 The project needs ngspice, KLayout with its Python module, Magic and Netgen,
-the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, pytest and
-klayout, and `signoff`, the sign-off tool that judges every figure. Only
-`SIGNOFF PASS` from `signoff` is signed off. Any other verdict,
-`SIGNOFF OPEN` included, is not. The specification names scipy as well; the
-measurement code needs only numpy, so scipy is not installed.
+the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy,
+matplotlib, pytest and klayout, and `signoff`, the sign-off tool that judges
+every figure. Only `SIGNOFF PASS` from `signoff` is signed off. Any other
+verdict, `SIGNOFF OPEN` included, is not.
 
 Build the layouts of the core and the bias, then run the function testbench
 at typical:
@@ -138,10 +152,19 @@ python3 -m pytest -q tests
 | `make trim-mismatch` | the trim testbench on the 30 mismatch samples (`runs/trim_mismatch.txt`) |
 | `make dac-mismatch` | the dac testbench on 300 mismatch samples (`runs/dac_mismatch.txt`) |
 | `make mismatch-breakdown` | the untrimmed offset with mismatch on one device group at a time (`runs/mismatch_breakdown.txt`) |
+| `make record` | copies the figures, values and curves of the last `signoff run` into `runs/record` |
+| `make datasheet` | `doc/datasheet.rst` and its plots from the committed records |
+| `make datasheet-check` | the same into `build/datasheet`, which signoff compares with `doc/datasheet.rst` |
+
+## Logic rows
+
+The specification's rows for logic (a self-checking testbench around the
+model, a reset test in Icarus, the kit's OpenROAD flow with its slack, and a
+planted logic fault) do not apply. Divimo contains no clocked logic: the six
+trim pins are static levels that steer DAC currents directly, and nothing
+acts on a clock or a reset during a run.
 
 ## Open items
 
 `signoff/pending` lists every row that is not met yet and every part that is
-not built yet: the model and its testbench with the model_agreement row, the
-planted fault that moves a figure of the model, and the datasheet. CI prints
-that list.
+not built yet. CI prints that list.
