@@ -82,11 +82,12 @@ maximum and its source, is in the datasheet,
 | Time to within 1 % after a -3 uA input overload of 2 ms, at -100 nA | at most 3000 | 730.03 | us | slow_cold | met |
 | Time to within 1 % after a 20 us supply dip to 2.5 V, at +100 nA | at most 1000 | 578.76 | us | slow_cold | met |
 
-The model bench builds the Python model (`divimo/model.py`) from block
-testbenches of the schematic sub-blocks at each corner and runs the whole
-circuit's sweep on the extracted core: the model's attenuation agrees within
-0.008 dB in both directions at every corner. Its offset sigma is 6.62 nA at
-typical, and the output noise is 2.30 pA rms over 0.1 to 25 Hz (69 pA
+The model bench of the same run builds the Python model (`divimo/model.py`)
+from block testbenches of the schematic sub-blocks, with the extracted bias,
+at each corner and runs the whole circuit's sweep on the extracted core: the model's attenuation agrees within
+0.008 dB in both directions at every corner. Its offset sigma (model) is 6.62 nA
+at typical, and the output noise (model integration of the extracted
+circuit's `.noise` density) is 2.30 pA rms over 0.1 to 25 Hz (69 pA
 referred to the input), mostly flicker noise of the input copy `xp2`, the
 class A reference `xmn` and the transconductor `xmt`.
 
@@ -167,4 +168,5 @@ acts on a clock or a reset during a run.
 ## Open items
 
 `signoff/pending` lists every row that is not met yet and every part that is
-not built yet. CI prints that list.
+not built yet. CI prints that list. It holds one row: the stretch row for
+the offset over temperature on the mismatch samples, missed at 61.5 pA.
