@@ -34,13 +34,18 @@ sim:
 
 gds: $(LAYOUTS)
 
+# the kit's PCell library writes and deletes its modules in TMPDIR under fixed names, so two
+# klayout runs that share it can break each other; every run gets a folder of its own
+KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz
+
 build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
-	klayout -zz -rd output=$@ -r $<
+	$(KLAYOUT_RUN) -rd output=$@ -r $<; status=$$?; rm -rf $$tmp; exit $$status
 
 pictures: gds
 	for cell in core bias; do \
-		klayout -zz -rd gds=build/gds/$$cell.gds -rd png=doc/$${cell}_layout.png -rd width=600 -r tools/layout_png.py || exit 1; \
+		$(KLAYOUT_RUN) -rd gds=build/gds/$$cell.gds -rd png=doc/$${cell}_layout.png -rd width=600 -r tools/layout_png.py; \
+		status=$$?; rm -rf $$tmp; [ $$status -eq 0 ] || exit 1; \
 	done
 
 signoff: gds

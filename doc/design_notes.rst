@@ -177,6 +177,18 @@ Wiring capacitance
    gate nets (``nsink`` 1.6 pF, ``vctrl`` 1.4 pF). DC figures do not move,
    and start-up still settles within 14 us of the 1 us ramp.
 
+Planted fault build stopped in a clean clone
+   In a clean-clone CI run the build of the planted level fault stopped
+   with ``FileNotFoundError`` on ``rfnmosHV_code_pre.py`` and then "no
+   PCell ptap1 in SG13_dev". When KLayout starts, the kit's PCell library
+   writes each preprocessed module into the temporary folder under a fixed
+   name, imports it and deletes it. signoff builds the faults' copies at the
+   same time and CI set one ``TMPDIR`` for all of them, so two KLayout starts
+   deleted each other's modules. It had passed before only because the
+   starts did not overlap. Every KLayout run of the Makefile now gets a
+   temporary folder of its own, which the fault builds inherit because they
+   call ``make``.
+
 Testbenches
 -----------
 
