@@ -1,6 +1,5 @@
 Divimo trim DAC, every signed code at zero input
 .include benches/fixture.spice
-.include circuits/divimo.spice
 vsupply vdd_set 0 {vdd}
 rsupply vdd_set vdd 1
 

@@ -36,7 +36,8 @@ rtrim3 pin3 trim3 1k
 rtrim4 pin4 trim4 1k
 rtrim5 pin5 trim5 1k
 
-xdut vdd 0 in out vctrl trim0 trim1 trim2 trim3 trim4 trim5 divimo
+* the instance xdut of the top cell is added by the bench command, because each configuration
+* supplies its own top cell
 
 * the beta multiplier also has an unstable operating point near twice its current,
 * which a dc solution can land on, so every analysis starts from the running state

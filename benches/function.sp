@@ -1,6 +1,5 @@
 Divimo whole circuit from power-up, electrode steps of 0, +300 and -300 nA
 .include benches/fixture.spice
-.include circuits/divimo.spice
 vsupply vdd_set 0 pwl(0 0 10u {vdd})
 rsupply vdd_set vdd 1
 ielectrode cell in pwl(0 0 1.5m 0 1.51m 300n 2.5m 300n 2.51m -300n 3.5m -300n)
@@ -11,6 +10,7 @@ set wr_vecnames
 tran 2u 3.5m 0 5u
 let iout = i(vread)
 let ibias = -i(vprobe)
-wrdata function.dat iout ibias
+let vsupply = v(vdd_set)
+wrdata function.dat iout ibias vsupply
 .endc
 .end

@@ -1,6 +1,5 @@
 Divimo linearity, both directions
 .include benches/fixture.spice
-.include circuits/divimo.spice
 vsupply vdd_set 0 {vdd}
 rsupply vdd_set vdd 1
 

@@ -1,6 +1,5 @@
 Divimo recovery from an input overload of either sign and from a supply dip
 .include benches/fixture.spice
-.include circuits/divimo.spice
 
 * stimulus
 * a source overload charges cdl until the drain junctions of the input diode clamp in above

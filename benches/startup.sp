@@ -1,6 +1,5 @@
 Divimo start-up from a supply ramp, against the running state of the same die
 .include benches/fixture.spice
-.include circuits/divimo.spice
 .param supply_ramp_us=1 supply_on=0
 vsupply vdd_set 0 pwl(0 {supply_on*vdd} {supply_ramp_us*1u} {vdd})
 rsupply vdd_set vdd 1

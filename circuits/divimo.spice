@@ -2,6 +2,4 @@
 xcore vdd vss in out vctrl nbias core
 xbias vdd vss nbias pbias dacref bias
 xdac vdd vss in dacref trim0 trim1 trim2 trim3 trim4 trim5 trim_dac
-cw_nbias nbias vss 30f
-cw_dacref dacref vss 20f
 .ends

@@ -1,10 +1,11 @@
 import os
+import sys
 
 from . import model, noise
 from .bench import alive_bias
 from .characterise import characterise, extracted_names
 from .corners import expected
-from .deck import SUPPLY, command_inputs, project_file, run_command, run_deck
+from .deck import SUPPLY, TOP, command_inputs, dut, project_file, run_command, run_deck, top_cell
 from .errors import MeasurementError
 from .guard import check_alive
 from .report import print_figures
@@ -32,10 +33,10 @@ def mismatch_library():
     return os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice", "models", "sg13g2_moshv_mismatch.lib")
 
 
-def transistors(path, header, netlist):
+def transistors(path, header, netlist, top):
     """The whole circuit's linearity sweep, as the netlist of the run gives it."""
-    includes = [netlist, project_file("benches/fixture.spice"), project_file("circuits/divimo.spice")]
-    run_deck(path, "linearity", header, includes, SUPPLY + LINEARITY)
+    includes = [netlist, project_file("benches/fixture.spice")]
+    run_deck(path, "linearity", header, includes, SUPPLY + dut(top) + LINEARITY)
     table = read_table(os.path.join(path, "linearity.dat"), ["i-sweep", "iout", "ibias"], rows=25)
     alive_bias(table["ibias"])
     return table["i-sweep"], table["iout"]
@@ -48,11 +49,11 @@ def write_transfer(path, inputs, measured, modelled):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def figures(path, header, netlist):
-    blocks, devices, units, point, dac = characterise(path, header, netlist)
+def figures(path, header, netlist, top=TOP):
+    blocks, devices, units, point, dac = characterise(path, header, netlist, top)
 
     own = model.direction_figures(blocks)
-    inputs, measured = transistors(path, header, netlist)
+    inputs, measured = transistors(path, header, netlist, top)
     circuit = transfer_figures(inputs, measured)
     check_alive("slope", min(circuit["slope_source"], circuit["slope_sink"]), expected("slope"))
     write_transfer(path, inputs, measured, blocks.transfer(inputs))
@@ -91,7 +92,7 @@ def figures(path, header, netlist):
     result["model_dac_cover_sigmas"] = (half_span_na - abs(offset_na)) / (sigmas["all"] * 1e9)
     result["model_dac_covers"] = int(result["model_dac_cover_sigmas"] >= SIGMA_COVERAGE)
 
-    noise.simulate(path, header, netlist)
+    noise.simulate(path, header, netlist, top)
     spectrum = noise.figures(path)
     noise.write_ranking(path, *noise.contributors(path), schematic=extracted_names(netlist))
     result.update({name: value for name, value in spectrum.items() if name.startswith("noise_")})
@@ -99,8 +100,9 @@ def figures(path, header, netlist):
 
 
 def main():
+    top = top_cell(sys.argv[1:])
     path, header = command_inputs()
-    print_figures(figures(path, header, os.environ["SIGNOFF_NETLIST"]))
+    print_figures(figures(path, header, os.environ["SIGNOFF_NETLIST"], top))
 
 
 if __name__ == "__main__":

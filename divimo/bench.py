@@ -5,9 +5,9 @@ import numpy as np
 
 from .corners import expected
 from .dac import CODES, dac_figures
+from .deck import command_inputs, run_bench, top_cell
 from .errors import MeasurementError
 from .guard import check_alive
-from .netlist import check_single_definitions
 from .recovery import mean_over_time, recovery
 from .report import print_figures
 from .spicedata import read_table
@@ -64,6 +64,24 @@ def dac(path):
     return figures
 
 
+DRIFT_TEMPS = (0, 27, 70)
+
+
+def dac_drift(path):
+    """DAC span at 0 and 70 C against its 27 C value, the largest of the two in percent."""
+    spans = {}
+    for temp in DRIFT_TEMPS:
+        table = read_table(os.path.join(path, f"dac_drift_{temp}.dat"), ["v-sweep", "iout", "ibias"], rows=2)
+        if not np.allclose(table["v-sweep"], [-31, 31], atol=1e-6):
+            raise MeasurementError(f"dac_drift_{temp}.dat does not hold codes -31 and +31")
+        alive_bias(table["ibias"])
+        spans[temp] = table["iout"][1] - table["iout"][0]
+        check_alive("span_na", spans[temp] * 30e9, expected("span_na"))
+    drift = {temp: abs(spans[temp] / spans[27] - 1) * 100 for temp in (0, 70)}
+    return {"dac_span_room_pa": spans[27] * 1e12, "drift_cold": drift[0], "drift_hot": drift[70],
+            "dac_span_drift_pct": max(drift.values())}
+
+
 def settle_time(time, current, start, band=0.02):
     """Time after start at which current last leaves a band around its final value, floored at 0."""
     final = current[-1]
@@ -107,8 +125,44 @@ def settled(time, current, start, stop):
     return mean_over_time(time[window], current[window])
 
 
+POWERUP_WINDOW = 0.5e-3
+
+# the charge that the 50 pA offset limit gives over a 20 ms integration of the readout
+POWERUP_RESIDUE = 50e-12 * 20e-3
+
+
+def ramp_end(time, supply):
+    """First time at which the supply is within 0.1 % of its final value."""
+    reached = np.nonzero(supply >= 0.999 * supply[-1])[0]
+    if supply[-1] <= 0 or reached.size == 0:
+        raise MeasurementError("the supply never comes up")
+    return time[reached[0]]
+
+
+def powerup(time, current, supply, zero, stop):
+    """Charge that out carries in the first 0.5 ms after the supply ramp, and the time after the ramp
+    from which the rest of the power-up transient adds less than POWERUP_RESIDUE to an integration."""
+    start = ramp_end(time, supply)
+    if stop < start + POWERUP_WINDOW:
+        raise MeasurementError("the zero step ends within the power-up window")
+    inside = (time >= start) & (time <= stop)
+    moment, excess = time[inside], current[inside] - zero
+    if moment.size < 3:
+        raise MeasurementError("too few points after the supply ramp")
+
+    # remaining charge from each point to the end of the zero step
+    pieces = (excess[1:] + excess[:-1]) * np.diff(moment) / 2
+    remaining = np.concatenate([np.cumsum(pieces[::-1])[::-1], [0.0]])
+    late = np.nonzero(np.abs(remaining) >= POWERUP_RESIDUE)[0]
+    ready = moment[late[-1] + 1] - start if late.size else 0.0
+
+    window = moment <= start + POWERUP_WINDOW
+    charge = np.sum(((current[inside][1:] + current[inside][:-1]) * np.diff(moment) / 2)[window[1:]])
+    return {"powerup_charge_pc": abs(charge) * 1e12, "powerup_ready_us": ready * 1e6}
+
+
 def function(path, edges=(1.5e-3, 2.5e-3, 3.5e-3)):
-    table = read_table(os.path.join(path, "function.dat"), ["time", "iout", "ibias"])
+    table = read_table(os.path.join(path, "function.dat"), ["time", "iout", "ibias", "vsupply"])
     time, current = table["time"], table["iout"]
     if time[-1] < edges[-1] * 0.999:
         raise MeasurementError("transient ends before the last step settles")
@@ -121,11 +175,13 @@ def function(path, edges=(1.5e-3, 2.5e-3, 3.5e-3)):
         if not step > 0:
             raise MeasurementError(f"output step {step:g} A has the wrong sign, no attenuation")
         errors.append(abs(20 * np.log10(300e-9 / step) - NOMINAL_DB))
-    return {
+    figures = {
         "attenuation_error_db": max(errors),
         "function_source_db": 20 * np.log10(300e-9 / source),
         "function_sink_db": 20 * np.log10(300e-9 / sink),
     }
+    figures.update(powerup(time, current, table["vsupply"], zero, edges[0]))
+    return figures
 
 
 BENCHES = {
@@ -134,18 +190,20 @@ BENCHES = {
     "startup": startup,
     "function": function,
     "recovery": recovery,
+    "dac_drift": dac_drift,
 }
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m divimo.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
+    if len(argv) < 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m divimo.bench {{{','.join(BENCHES)}}} [--top CELL]", file=sys.stderr)
         return 2
     try:
-        path = folder()
-        check_single_definitions(os.path.join(path, "run.sp"))
+        top = top_cell(argv[2:])
+        path, header = command_inputs()
+        run_bench(path, argv[1], header, os.environ["SIGNOFF_NETLIST"], top)
         print_figures(BENCHES[argv[1]](path))
-    except MeasurementError as error:
+    except (MeasurementError, KeyError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

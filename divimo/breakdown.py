@@ -8,6 +8,7 @@ import sys
 
 import numpy as np
 
+from .deck import dut
 from .errors import MeasurementError
 from .spicedata import read_table
 
@@ -110,6 +111,7 @@ def run_sample(folder, netlist, seed):
             handle.write(core.read())
         with open(os.path.join(ROOT, "circuits", "divimo.spice")) as top:
             handle.write(top.read())
+        handle.write(dut())
         handle.write(ANALYSIS)
     with open(os.path.join(folder, "run.log"), "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,

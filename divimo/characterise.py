@@ -3,7 +3,7 @@ import re
 
 import numpy as np
 
-from .deck import SUPPLY, project_file, run_deck, without_subcircuit
+from .deck import SUPPLY, TOP, dut, project_file, run_deck, without_subcircuit
 from .errors import MeasurementError
 from .model import Blocks, Curve, Device, check_roles, members
 from .spicedata import read_table
@@ -11,6 +11,8 @@ from .spicedata import read_table
 BLOCK_FILES = ("circuits/input_stage.spice", "circuits/unbalanced_pair.spice", "circuits/output_stage.spice")
 INSTANCE = re.compile(r"^(x\S+)\s+(\S+\s+){4}(sg13_hv_nmos|sg13_hv_pmos)\s+(.*)$", re.IGNORECASE)
 SIZE = re.compile(r"\b([wl])\s*=\s*([0-9.]+)u\b", re.IGNORECASE)
+VALUE = re.compile(r"\b([wl])\s*=\s*([0-9.]+)([um])\b", re.IGNORECASE)
+SCALE = {"u": 1e-6, "m": 1e-3}
 BLOCK_INSTANCE = re.compile(r"^(x\S+)\s+.*\s(input_stage|unbalanced_pair|output_stage)\s*$", re.IGNORECASE)
 
 # sweep reach around the operating point; 300 nA at the input moves I9 by at most k times as much,
@@ -32,9 +34,10 @@ NODES = {
 }
 
 
-# one unit of each sign of the trim dac, for its element errors
-DAC_UNITS = {"dac_source": "xsrc4_0.xunit.nsg13_hv_pmos", "dac_sink": "xsnk4_0.xunit.nsg13_hv_nmos"}
+# one unit of each sign of the trim dac, for its element errors: drain, gate, source and bulk nets
+# of the top bit's units, in the schematic and in a flat extraction alike
 DAC_UNIT_CELLS = {"dac_source": "trim_unit_p", "dac_sink": "trim_unit_n"}
+DAC_UNIT_NETS = {"dac_source": ("src4", "dacref", "vdd", "vdd"), "dac_sink": ("snk4", "ngate", "vss", "vss")}
 
 
 def sized(line, where):
@@ -67,6 +70,63 @@ def dac_unit_sizes():
     if missing:
         raise MeasurementError(f"trim_dac.spice has no unit device in {missing}")
     return {name: sizes[cell] for name, cell in DAC_UNIT_CELLS.items()}
+
+
+def subcircuits(text):
+    """Every .subckt of a netlist text: name to (ports, element lines), continuation lines joined."""
+    found, current = {}, None
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            found[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif keyword == ".ends":
+            current = None
+        elif current:
+            found[current][1].append(words)
+    return found
+
+
+def flat_devices(cells, name, prefix="", nets=None):
+    """(path, nets, kind, w, l) of every kit MOS under subcircuit name, with the nets as named at its top."""
+    ports, lines = cells[name]
+    nets = dict(zip(ports, ports)) if nets is None else nets
+    inner = prefix.replace(".", "_")
+    for words in lines:
+        instance = words[0].lower()
+        if not instance.startswith("x"):
+            continue
+        plain = [word.lower() for word in words[1:] if "=" not in word]
+        model, connected = plain[-1], [nets.get(net, f"{inner}{net}") for net in plain[:-1]]
+        if model in ("sg13_hv_nmos", "sg13_hv_pmos"):
+            sizes = {key.lower(): float(value) * SCALE[unit.lower()] for key, value, unit in VALUE.findall(" ".join(words))}
+            yield f"{prefix}{instance}.n{model}", connected, model[-4:], sizes.get("w", 0), sizes.get("l", 0)
+        elif model in cells:
+            yield from flat_devices(cells, model, f"{prefix}{instance}.", dict(zip(cells[model][0], connected)))
+
+
+def dac_units(netlist):
+    """Device path inside the DAC of one top-bit unit of each sign, found by terminal nets and size."""
+    with open(netlist) as handle:
+        cells = subcircuits(handle.read())
+    if "trim_dac" not in cells:
+        raise MeasurementError(f"{netlist} has no subcircuit trim_dac")
+    sizes = dac_unit_sizes()
+    units = {}
+    for name, (drain, gate, source, bulk) in DAC_UNIT_NETS.items():
+        kind, width, length = sizes[name]
+        for path, nets, found_kind, found_width, found_length in sorted(flat_devices(cells, "trim_dac")):
+            if (found_kind == kind and len(nets) == 4 and {nets[0], nets[2]} == {drain, source}
+                    and nets[1] == gate and nets[3] == bulk
+                    and abs(found_width / width - 1) < 0.01 and abs(found_length / length - 1) < 0.01):
+                units[name] = path
+                break
+        else:
+            raise MeasurementError(f"no {kind} of {width * 1e6:g}/{length * 1e6:g} um on {drain} {gate} {source} in trim_dac")
+    return units
 
 
 def core_devices():
@@ -115,19 +175,18 @@ def table_body(table, vectors):
     return f"set wr_singlescale\nset wr_vecnames\n{lets}wrdata {table} {' '.join(vectors)}\n"
 
 
-def operating_point(path, header, netlist, devices):
+def operating_point(path, header, netlist, devices, top=TOP):
     """Node voltages and each core device's current and gm/I at zero input, schematic core."""
     vectors = dict(NODES)
-    for name, instance in DAC_UNITS.items():
+    for name, instance in dac_units(netlist).items():
         vectors[f"id_{name}"] = f"abs(@n.xdut.xdac.{instance}[ids])"
         vectors[f"gm_{name}"] = f"abs(@n.xdut.xdac.{instance}[gm])"
     for name, (block, kind, _, _) in devices.items():
         instance = f"@n.xdut.xcore.{block}.{name}.nsg13_hv_{kind}"
         vectors[f"id_{name}"] = f"abs({instance}[ids])"
         vectors[f"gm_{name}"] = f"abs({instance}[gm])"
-    includes = schematic_cells(path, netlist) + [project_file("benches/fixture.spice"),
-                                                 project_file("circuits/divimo.spice")]
-    run_deck(path, "op", header, includes, SUPPLY + ".control\nop\n" + table_body("op.dat", vectors) + ".endc\n")
+    includes = schematic_cells(path, netlist) + [project_file("benches/fixture.spice")]
+    run_deck(path, "op", header, includes, SUPPLY + dut(top) + ".control\nop\n" + table_body("op.dat", vectors) + ".endc\n")
     table = read_table(os.path.join(path, "op.dat"), list(vectors), rows=1)
     point = {name: float(values[0]) for name, values in table.items()}
     for name in devices:
@@ -238,6 +297,9 @@ def trim_dac(path, header, point, netlist):
         text = handle.read()
     for name in ("bias", "core"):
         text = without_subcircuit(text, name)
+
+    # the top cell's file is included by the netlist, and this block bench has no top
+    text = re.sub(r"(?im)^\s*\.include\s.*$", "", text)
     for name in BLOCK_FILES:
         text = without_subcircuit(text, os.path.splitext(os.path.basename(name))[0], required=False)
     cells = os.path.join(path, "cells_dac.spice")
@@ -258,11 +320,11 @@ def trim_dac(path, header, point, netlist):
     }
 
 
-def characterise(path, header, netlist):
+def characterise(path, header, netlist, top=TOP):
     """Run the block testbenches at one corner; returns the blocks, the devices and the raw tables."""
     sizes = core_devices()
     check_roles(sizes)
-    point = operating_point(path, header, netlist, sizes)
+    point = operating_point(path, header, netlist, sizes, top)
     devices = {name: Device(name, kind, w, l, point[f"gm_{name}"] / point[f"id_{name}"])
                for name, (_, kind, w, l) in sizes.items()}
     units = {name: Device(name, kind, w, l, point[f"gm_{name}"] / point[f"id_{name}"])
@@ -273,10 +335,6 @@ def characterise(path, header, netlist):
     dac = trim_dac(path, header, point, netlist)
     blocks = Blocks(k=k, a=a, tail=tail, dac_zero=dac["zero_source"], **output)
     return blocks, devices, units, point, dac
-
-
-VALUE = re.compile(r"\b([wl])\s*=\s*([0-9.]+)([um])\b", re.IGNORECASE)
-SCALE = {"u": 1e-6, "m": 1e-3}
 
 
 def core_instances():

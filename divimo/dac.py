@@ -41,8 +41,10 @@ def dac_figures(outputs, slope):
         raise MeasurementError(f"slope {slope} is not positive, DAC cannot be referred to the input")
 
     steps = np.diff(outputs)
+    lsb = np.polyfit(np.asarray(CODES, dtype=float), outputs, 1)[0]
     return {
         "monotonic": int(np.all(steps > 0)),
+        "lsb_na": lsb / slope * 1e9,
         "step_max_na": float(np.max(steps)) / slope * 1e9,
         "span_na": (outputs[-1] - outputs[0]) / slope * 1e9,
         "offset_untrimmed_pa": outputs[CODES.index(0)] * 1e12,

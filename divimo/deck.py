@@ -4,10 +4,12 @@ import subprocess
 import sys
 
 from .errors import MeasurementError
-from .netlist import SUBCKT, check_single_definitions
+from .netlist import INCLUDE, SUBCKT, check_single_definitions
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SUPPLY = "vsupply vdd_set 0 {vdd}\nrsupply vdd_set vdd 1\n"
+TOP = "divimo"
+PINS = "vdd 0 in out vctrl trim0 trim1 trim2 trim3 trim4 trim5"
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted")
 
 
@@ -19,17 +21,23 @@ def corner_parameters(header):
     return [line for line in header.splitlines() if line.startswith(".param")]
 
 
+def dut(top=TOP):
+    """The instance of the top cell that the fixture's probes and sources reach as xdut."""
+    return f"xdut {PINS} {top}\n"
+
+
 def run_deck(path, name, header, includes, body):
     """Write NAME.sp in path from the corner header, the includes and the body, and run ngspice on it.
 
-    The header's .param lines are given again after the includes, because the fixture holds defaults.
+    The header's .param lines are given again after the body, because the fixture and the bench
+    decks hold defaults and the last .param wins.
     """
     deck = os.path.join(path, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(f"* divimo {name}\n{header}")
         handle.writelines(f".include {include}\n" for include in includes)
-        handle.writelines(line + "\n" for line in corner_parameters(header))
         handle.write(body)
+        handle.writelines(line + "\n" for line in corner_parameters(header))
         handle.write(".end\n")
     check_single_definitions(deck)
 
@@ -41,6 +49,29 @@ def run_deck(path, name, header, includes, body):
     if done.returncode != 0 or FAILURE.search(text):
         raise MeasurementError(f"ngspice failed in {name}, see {log}")
     return log
+
+
+def bench_body(name):
+    """A bench deck of benches/ without its title line and .end, for a run with the configuration's cells."""
+    deck = project_file(f"benches/{name}.sp")
+    if not os.path.isfile(deck):
+        raise MeasurementError(f"no bench deck {deck}")
+    with open(deck) as handle:
+        lines = handle.read().splitlines()
+    body = [line for line in lines[1:] if not re.match(r"^\s*\.end\s*$", line, re.IGNORECASE)]
+    if len(body) != len(lines) - 2:
+        raise MeasurementError(f"{deck} must end with exactly one .end")
+    for line in body:
+        include = INCLUDE.match(line)
+        if include and include.group(1).strip("'\"") != "benches/fixture.spice":
+            raise MeasurementError(f"{deck} includes {include.group(1)}; the configuration supplies every cell")
+    return "".join(line + "\n" for line in body if not INCLUDE.match(line))
+
+
+def run_bench(path, name, header, netlist, top=TOP):
+    """Run the bench deck NAME on the configuration's cells, with the fixture and one instance of top."""
+    includes = [netlist, project_file("benches/fixture.spice")]
+    return run_deck(path, name, header, includes, dut(top) + bench_body(name))
 
 
 def without_subcircuit(text, name, required=True):
@@ -82,3 +113,12 @@ def command_inputs():
         raise MeasurementError("SIGNOFF_DIR is not set")
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
         return path, handle.read()
+
+
+def top_cell(arguments):
+    """The top cell given as --top NAME, else divimo."""
+    if not arguments:
+        return TOP
+    if len(arguments) != 2 or arguments[0] != "--top" or not re.fullmatch(r"[a-z_][a-z0-9_]*", arguments[1]):
+        raise MeasurementError(f"expected --top CELL, got {' '.join(arguments)}")
+    return arguments[1]

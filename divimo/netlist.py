@@ -1,6 +1,5 @@
 import os
 import re
-import sys
 
 from .errors import MeasurementError
 
@@ -42,18 +41,3 @@ def check_single_definitions(path):
             raise MeasurementError(f"subcircuit {name} is defined twice, in {seen[name]} and {where}")
         seen[name] = where
     return sorted(seen)
-
-
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasurementError("SIGNOFF_DIR is not set")
-    check_single_definitions(os.path.join(folder, "run.sp"))
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)

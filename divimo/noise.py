@@ -6,7 +6,7 @@ import numpy as np
 
 from .bench import alive_bias
 from .corners import expected
-from .deck import SUPPLY, project_file, run_deck
+from .deck import SUPPLY, TOP, dut, project_file, run_deck
 from .errors import MeasurementError
 from .guard import check_alive
 from .spicedata import read_table
@@ -68,14 +68,14 @@ def check_solver(log):
         raise MeasurementError(f"{log}: the sparse solver is not reported, found {solvers or 'none'}")
 
 
-def simulate(path, header, netlist):
-    includes = [netlist, project_file("benches/fixture.spice"), project_file("circuits/divimo.spice")]
+def simulate(path, header, netlist, top=TOP):
+    includes = [netlist, project_file("benches/fixture.spice")]
     decks = {
         "noise_density": DENSITY_DECK.format(bias=BIAS_TABLE, table=DENSITY_TABLE, quiet=QUIET),
         "noise_band": BAND_DECK.format(quiet=QUIET, low=BAND[0], high=BAND[1], contributions=CONTRIBUTIONS),
     }
     for name, analysis in decks.items():
-        check_solver(run_deck(path, name, header, includes, SUPPLY + SENSE + analysis))
+        check_solver(run_deck(path, name, header, includes, SUPPLY + dut(top) + SENSE + analysis))
 
 
 def integrated_rms(frequency, density, low, high):

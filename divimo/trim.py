@@ -1,12 +1,13 @@
 import os
 import re
+import sys
 
 import numpy as np
 
 from .bench import alive_bias
 from .corners import expected
 from .dac import CODES, trim_search
-from .deck import SUPPLY, command_inputs, project_file, run_command, run_deck
+from .deck import SUPPLY, command_inputs, dut, project_file, run_command, run_deck, top_cell
 from .errors import MeasurementError
 from .guard import check_alive
 from .report import print_figures
@@ -39,9 +40,9 @@ wrdata {table} iout ibias
 """
 
 
-def simulate(path, name, header, analysis):
-    includes = [os.environ["SIGNOFF_NETLIST"], project_file("benches/fixture.spice"), project_file("circuits/divimo.spice")]
-    run_deck(path, name, header, includes, SUPPLY + analysis)
+def simulate(path, name, header, analysis, top):
+    includes = [os.environ["SIGNOFF_NETLIST"], project_file("benches/fixture.spice")]
+    run_deck(path, name, header, includes, SUPPLY + dut(top) + analysis)
 
 
 def at_temperature(header, temp):
@@ -51,16 +52,17 @@ def at_temperature(header, temp):
 
 
 def main():
+    top = top_cell(sys.argv[1:])
     path, header = command_inputs()
 
-    simulate(path, "search", at_temperature(header, SEARCH_TEMP), SEARCH.format(table="search.dat"))
+    simulate(path, "search", at_temperature(header, SEARCH_TEMP), SEARCH.format(table="search.dat"), top)
     search = read_table(os.path.join(path, "search.dat"), ["v-sweep", "iout", "ibias"], rows=len(CODES))
     if not np.allclose(search["v-sweep"], CODES, atol=1e-6):
         raise MeasurementError("code sweep does not run -31..31")
     alive_bias(search["ibias"])
     code = trim_search(search["iout"])
 
-    simulate(path, "check", header, CHECK.format(code=code, table="check.dat"))
+    simulate(path, "check", header, CHECK.format(code=code, table="check.dat"), top)
     check = read_table(os.path.join(path, "check.dat"), ["i-sweep", "iout", "ibias"], rows=3)
     ibias_na = alive_bias(check["ibias"])
     minus25, zero, plus25 = check["iout"][np.argsort(check["i-sweep"])]

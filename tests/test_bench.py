@@ -140,12 +140,14 @@ def test_startup_dead_ramp_prints_no_power(tmp_path, typical, monkeypatch):
     assert "power_uw" not in figures
 
 
-def function_table(path, gain_source, gain_sink, offset=20e-12):
-    time = np.linspace(0, 3.5e-3, 3501)
+def function_table(path, gain_source, gain_sink, offset=20e-12, pulse=0.0, tau=100e-6, ramp=10e-6):
+    time = np.unique(np.concatenate([np.linspace(0, 3.5e-3, 3501), np.linspace(0, 1e-3, 20001)]))
     step = np.where(time < 1.5e-3, 0.0, np.where(time < 2.5e-3, 300e-9, -300e-9))
     gain = np.where(step >= 0, gain_source, gain_sink)
-    write_table(path / "function.dat", ["time", "iout", "ibias"],
-                [time, offset + gain * step, np.full(time.size, 250e-9)])
+    transient = np.where(time >= ramp, pulse * np.exp(-(time - ramp) / tau), 0.0)
+    supply = np.minimum(time / ramp, 1.0) * 3.3
+    write_table(path / "function.dat", ["time", "iout", "ibias", "vsupply"],
+                [time, offset + gain * step + transient, np.full(time.size, 250e-9), supply])
 
 
 def test_startup_dead_running_state_fails(tmp_path, typical, monkeypatch):
@@ -177,6 +179,40 @@ def test_function_exact_and_unequal_directions(tmp_path, typical):
 def test_function_inverted_fails(tmp_path, typical):
     function_table(tmp_path, -1 / 30, -1 / 30)
     with pytest.raises(MeasurementError, match="wrong sign"):
+        bench.function(str(tmp_path))
+
+
+@pytest.mark.parametrize("pulse", [-100e-9, 100e-9], ids=["pulled", "pushed"])
+def test_powerup_charge_and_ready_time(tmp_path, typical, pulse):
+    # 100 nA decaying over 100 us carries 10 pC, and 1 pC remains 100 us * ln(10) after the ramp
+    function_table(tmp_path, 1 / 30, 1 / 30, pulse=pulse)
+    figures = bench.function(str(tmp_path))
+    assert figures["powerup_charge_pc"] == pytest.approx(10 * (1 - np.exp(-5)), rel=2e-3)
+    assert figures["powerup_ready_us"] == pytest.approx(100 * np.log(10), rel=1e-2)
+    assert figures["attenuation_error_db"] == pytest.approx(0, abs=1e-3)
+
+
+def test_powerup_without_transient(tmp_path, typical):
+    function_table(tmp_path, 1 / 30, 1 / 30)
+    figures = bench.function(str(tmp_path))
+    assert figures["powerup_ready_us"] == 0
+    assert figures["powerup_charge_pc"] == pytest.approx(20e-12 * 0.5e-3 * 1e12, rel=1e-2)
+
+
+def test_powerup_dead_supply_fails(tmp_path, typical):
+    time = np.linspace(0, 3.5e-3, 3501)
+    step = np.where(time < 1.5e-3, 0.0, np.where(time < 2.5e-3, 300e-9, -300e-9))
+    write_table(tmp_path / "function.dat", ["time", "iout", "ibias", "vsupply"],
+                [time, step / 30, np.full(time.size, 250e-9), np.zeros(time.size)])
+    with pytest.raises(MeasurementError, match="supply"):
+        bench.function(str(tmp_path))
+
+
+def test_function_without_supply_column_fails(tmp_path, typical):
+    time = np.linspace(0, 3.5e-3, 3501)
+    write_table(tmp_path / "function.dat", ["time", "iout", "ibias"],
+                [time, np.zeros(time.size), np.full(time.size, 250e-9)])
+    with pytest.raises(MeasurementError, match="vsupply"):
         bench.function(str(tmp_path))
 
 

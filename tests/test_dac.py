@@ -42,6 +42,18 @@ def test_ideal_staircase():
     assert figures["span_na"] == pytest.approx(62 * 0.3, rel=1e-9)
     assert figures["offset_untrimmed_pa"] == pytest.approx(-40, rel=1e-9)
     assert figures["cover_margin_pa"] == pytest.approx(310 - 40, rel=1e-9)
+    assert figures["lsb_na"] == pytest.approx(0.3, rel=1e-9)
+
+
+def test_lsb_is_the_fitted_slope_not_the_largest_step():
+    # a carry step of twice the unit moves the fit by far less than a factor of 2
+    outputs = staircase()
+    outputs[CODE >= 16] += 10e-12
+    figures = dac_figures(outputs, SLOPE)
+    assert figures["step_max_na"] == pytest.approx(0.6, rel=1e-9)
+    assert 0.3 < figures["lsb_na"] < 0.33
+    assert dac_figures(staircase(), SLOPE / 2)["lsb_na"] == pytest.approx(0.6, rel=1e-9)
+    assert dac_figures(-staircase(), SLOPE)["lsb_na"] == pytest.approx(-0.3, rel=1e-9)
 
 
 @pytest.mark.parametrize("offset, margin", [(60e-12, 250), (-80e-12, 230), (-400e-12, -90)],

@@ -9,6 +9,7 @@ from divimo.deck import without_subcircuit
 from divimo.errors import MeasurementError
 
 CASES = pathlib.Path(__file__).parent / "cases"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 IDEAL = model.Point(a=0.5, k=0.5, tail=2.3e-6, m=0.25, f=2 / 3, sink=205e-9, class_a=100e-9)
 
 
@@ -264,3 +265,21 @@ def test_flat_devices_get_their_schematic_names():
         "n.xdut.xcore.x38.nsg13_hv_nmos": "xmn",
         "n.xdut.xcore.x40.nsg13_hv_pmos": "xdaa/xdab",
     }
+
+
+def test_dac_units_found_by_nets_in_the_schematic():
+    units = characterise.dac_units(ROOT / "circuits" / "trim_dac.spice")
+    assert units == {"dac_source": "xsrc4_0.xunit.nsg13_hv_pmos", "dac_sink": "xsnk4_0.xunit.nsg13_hv_nmos"}
+
+
+def test_dac_units_found_by_nets_in_a_flat_extraction():
+    # x0 is 1 % narrow and x1 sits in the 8-unit group, so the first match is x2 with drain and source swapped
+    units = characterise.dac_units(CASES / "netlists" / "dac_flat.spice")
+    assert units == {"dac_source": "x2.nsg13_hv_pmos", "dac_sink": "x4.nsg13_hv_nmos"}
+
+
+def test_dac_units_missing_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="snk4"):
+        characterise.dac_units(CASES / "netlists" / "dac_no_sink.spice")
+    with pytest.raises(MeasurementError, match="no subcircuit trim_dac"):
+        characterise.dac_units(CASES / "netlists" / "core_flat.spice")

@@ -45,14 +45,41 @@ def test_group_netlist_keeps_mismatch_on_the_group_alone():
         group_netlist("nokit_group")
 
 
-def test_post_checks_the_run_folder(tmp_path, monkeypatch):
-    from divimo import netlist
-    (tmp_path / "run.sp").write_text((CASES / "top_twice.sp").read_text().replace(
-        "cells_single.spice", str(CASES / "cells_single.spice")).replace(
-        "level_above.spice", str(CASES / "level_above.spice")))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(MeasurementError, match="twice"):
-        netlist.main()
-    monkeypatch.delenv("SIGNOFF_DIR")
-    with pytest.raises(MeasurementError):
-        netlist.main()
+def test_bench_body_drops_title_end_and_fixture():
+    from divimo.deck import bench_body
+    body = bench_body("function")
+    assert not body.lower().startswith("divimo")
+    assert ".end\n" not in body and "fixture" not in body
+    assert "ielectrode" in body
+    with pytest.raises(MeasurementError, match="no bench deck"):
+        bench_body("nokit")
+
+
+def test_bench_body_refuses_a_top_of_its_own(tmp_path, monkeypatch):
+    from divimo import deck
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "own.sp").write_text("title\n.include circuits/divimo.spice\n.end\n")
+    monkeypatch.setattr(deck, "ROOT", str(tmp_path))
+    with pytest.raises(MeasurementError, match="supplies every cell"):
+        deck.bench_body("own")
+
+
+def test_top_cell_option():
+    from divimo.deck import dut, top_cell
+    assert top_cell([]) == "divimo"
+    assert top_cell(["--top", "divimo_cl"]) == "divimo_cl"
+    assert dut("divimo_cl").split()[-1] == "divimo_cl"
+    for arguments in (["--top"], ["--cell", "divimo"], ["--top", "Divimo cl"]):
+        with pytest.raises(MeasurementError):
+            top_cell(arguments)
+
+
+def test_loaded_top_has_the_instances_of_the_top():
+    # the simulated top carries the estimated wire loads that the top for lvs leaves out
+    from divimo.characterise import subcircuits
+    root = CASES.parent.parent.parent
+    plain = subcircuits((root / "circuits" / "divimo.spice").read_text())["divimo"]
+    loaded = subcircuits((root / "circuits" / "divimo_loaded.spice").read_text())["divimo"]
+    assert loaded[0] == plain[0]
+    assert [words for words in loaded[1] if words[0].startswith("x")] == plain[1]
+    assert all(words[0].startswith("cw_") for words in loaded[1] if not words[0].startswith("x"))
