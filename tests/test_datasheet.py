@@ -150,6 +150,83 @@ def test_missing_figure_fails():
         datasheet.runs_summary(figures[("startup", "power_uw")])
 
 
+# template
+
+TEMPLATE_VALUES = {
+    "gain": "29.54",
+    "corner": "typical",
+    "gain_rows": "   * - typical\n     - 29.54\n   * - slow_cold\n     -",
+    "nodeset": ".nodeset v(xdut.nbias)=0.72 v(xdut.pbias)={vdd-0.95}",
+}
+
+
+CELLS = {"cells": ("none", "one", "many")}
+
+
+def known_template():
+    return datasheet.read_template(str(CASES / "datasheet_template.rst.in"), CELLS)
+
+
+def test_template_fills_known_values():
+    template = known_template()
+    cells = datasheet.counted(template, "cells", 2, cells="the core and the bias")
+    lines = datasheet.render(template, {**TEMPLATE_VALUES, "cells": cells})
+    assert lines == (CASES / "datasheet_template_filled.rst").read_text().splitlines()
+
+
+@pytest.mark.parametrize("count, text", [(0, "no cell is drawn"), (1, "the core is drawn"),
+                                         (2, "the core and the bias are drawn")])
+def test_phrase_follows_count(count, text):
+    values = {"cells": "the core and the bias" if count > 1 else "the core"} if count else {}
+    assert datasheet.counted(known_template(), "cells", count, **values) == text
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"gain": None}, r"no value for placeholder gain$"),
+    ({"spread": "1.5"}, r"value spread has no placeholder$"),
+    ({"gain": 29.54}, r"value gain is not formatted as text"),
+    ({"gain_rows": "   * - typical\n     - 29.54\n     - 3"}, r"table headed 'Corner' has rows of \[2, 3\] cells"),
+])
+def test_template_values_must_match_placeholders(change, message):
+    template = known_template()
+    values = {**TEMPLATE_VALUES, "cells": datasheet.counted(template, "cells", 0), **change}
+    values = {name: value for name, value in values.items() if value is not None}
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.render(template, values)
+
+
+@pytest.mark.parametrize("values, message", [
+    ({}, r"phrase cells.one: no value for placeholder cells"),
+    ({"cells": "the core", "area": "1"}, r"phrase cells.one: value area has no placeholder"),
+])
+def test_phrase_values_must_match_placeholders(values, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.counted(known_template(), "cells", 1, **values)
+
+
+def test_phrases_must_match_the_code():
+    with pytest.raises(datasheet.DatasheetError, match="no phrase area.one"):
+        datasheet.counted(known_template(), "area", 1)
+    path = str(CASES / "datasheet_template.rst.in")
+    with pytest.raises(datasheet.DatasheetError, match="phrase cells.many is unknown to the code, and phrase none"):
+        datasheet.read_template(path, {"cells": ("none", "one")})
+    with pytest.raises(datasheet.DatasheetError, match="phrase none is unknown to the code, and phrase cells.few"):
+        datasheet.read_template(path, {"cells": ("none", "one", "few", "many")})
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Gain\n====\n\nThe gain is $5.\n", r"placeholder at line 4"),
+    ("Gain\n====\n\n@@ cells\ntext\n", r":4: cannot read the phrase name"),
+    ("@@ cells.one\ntext\n", r"holds no document"),
+    ("Gain\n====\n\n@@ cells.one\na\n@@ cells.one\nb\n", r":6: phrase cells.one is defined twice"),
+])
+def test_garbled_template_fails(tmp_path, text, message):
+    path = tmp_path / "datasheet.rst.in"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.render(datasheet.read_template(str(path), {}), {})
+
+
 # whole generator on a small record
 
 def write_table(path, names, columns):
@@ -303,6 +380,30 @@ def test_missing_figure_or_row_fails(tmp_path, table, word, message):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(datasheet.DatasheetError, match=message):
         datasheet.generate(str(root), str(tmp_path / "out"))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("``${verdict}``", "``${verdict}`` ``${reviewer}``", "no value for placeholder reviewer"),
+    ("``${verdict}``", "``PASS``", "value verdict has no placeholder"),
+    ("Layout of the bias.", "Layout of the bias.\n\n.. image:: dac_layout.png", r"images \['dac_layout.png'\]"),
+    (".. image:: datasheet_dac.png", "", r"leaves out \['datasheet_dac.png'\]"),
+    ("@@ undrawn.one", "@@ undrawn.few\n\n@@ undrawn.one", "phrase undrawn.few is unknown to the code"),
+])
+def test_template_out_of_step_with_the_code_fails(tmp_path, old, new, message):
+    root = make_root(tmp_path / "root")
+    path = tmp_path / "datasheet.rst.in"
+    text = (ROOT / "tools" / "datasheet.rst.in").read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.generate(str(root), str(tmp_path / "out"), str(path))
+    assert not (tmp_path / "out").exists()
+
+
+def test_missing_template_fails(tmp_path):
+    root = make_root(tmp_path / "root")
+    with pytest.raises(datasheet.DatasheetError, match="absent.rst.in is missing"):
+        datasheet.generate(str(root), str(tmp_path / "out"), str(tmp_path / "absent.rst.in"))
 
 
 def test_stale_curve_fails(tmp_path):

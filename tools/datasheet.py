@@ -2,6 +2,7 @@ import csv
 import math
 import os
 import re
+import string
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -29,6 +30,7 @@ RECOVERY_DECK = "benches/recovery.sp"
 DAC_MISMATCH = "runs/dac_mismatch.txt"
 BREAKDOWN = "runs/mismatch_breakdown.txt"
 LAYOUTS = ("core", "bias")
+TEMPLATE = os.path.join(ROOT, "tools", "datasheet.rst.in")
 
 TYPICAL = "typical"
 RECORD_RUN = "signoff run, record"
@@ -57,23 +59,6 @@ PINS = {
 
 CELL_NAMES = {"trim_dac": "trim DAC"}
 PARASITICS = {"c": "capacitance only", "rc": "resistance and capacitance"}
-
-DIAGRAM = """\
-            vdd ───────────────────────────────────────────────────────
-                │            │                  │
-       ┌────────┴───┐  ┌─────┴──────────┐  ┌────┴─────────────┐
-in ────┤ input_stage├──┤ unbalanced_pair├──┤ output_stage     ├──── out
-  │    │ diode, copy│  │ sat | triode   │  │ transconductor,  │   (readout
-  │    └────────────┘  │ level device   │  │ shunt, bridging, │    node at
-  │                    │ tail sink      │  │ class A source   │    vdd/2)
-  │                    └───────┬────────┘  └────┬─────────────┘
-  │   ┌──────────┐    vctrl ───┴────────────────┘
-  └───┤ trim_dac ├── trim0 .. trim5
-      └────┬─────┘
-           │ dacref (temperature-flat)
-      ┌────┴─────┐
-      │  bias    ├── nbias to every mirror
-      └──────────┘"""
 
 # figures shown unless a row judges them at every corner: label, bench, figure, unit; the
 # noise comes from the model bench but is a .noise analysis of the simulated netlist
@@ -397,26 +382,9 @@ def capital(text):
     return text[:1].upper() + text[1:]
 
 
-def cell_phrase(names):
+def cell_list(names):
     words = [f"the {CELL_NAMES.get(name, name)}" for name in names]
     return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
-
-
-def netlist_sentence(config):
-    drawn = [name for name in config["cells"] if name in config["drawn"]]
-    schematic = [name for name in config["cells"] if name not in config["drawn"]]
-    if not drawn:
-        fail(f"{CONFIG} draws no cell, but the record is tagged extracted")
-    kinds = sorted({PARASITICS.get(config["drawn"][name].get("parasitics", "c"), "") for name in drawn})
-    if "" in kinds or len(kinds) != 1:
-        fail(f"{CONFIG}: unknown or mixed parasitics on the drawn cells")
-    if len(drawn) == 1:
-        text = f"{capital(cell_phrase(drawn))} is simulated from its extracted layout ({kinds[0]})"
-    else:
-        text = f"{capital(cell_phrase(drawn))} are simulated from their extracted layouts ({kinds[0]})"
-    if schematic:
-        text += f" and {cell_phrase(schematic)} from {'its schematic' if len(schematic) == 1 else 'their schematics'}"
-    return text
 
 
 # other inputs
@@ -548,8 +516,8 @@ def read_ranking(root, corner_name):
     return band, entries
 
 
-def device_text(device, kind, schematic):
-    """A contributor by its schematic names, with the simulated name where the schematic name is unknown."""
+def contributor(template, device, kind, schematic, share):
+    """A noise contributor by its schematic names, with the simulated name where the schematic name is unknown."""
     name = device[len("n.xdut."):] if device.startswith("n.xdut.") else device
     model = re.fullmatch(r"(.+)\.nsg13_hv_([np]mos)", name) if kind == "mos" else None
     resistor = re.fullmatch(r"(.+)\.nr1", name) if kind == "rppd" else None
@@ -560,9 +528,9 @@ def device_text(device, kind, schematic):
     else:
         label = kind
     if not schematic:
-        return f"``{name}`` ({label})"
+        return phrase(template, "contributor", "extracted", simulated=name, kind=label, share=share)
     names = " or ".join(f"``{entry}``" for entry in schematic)
-    return f"{names} ({label}, ``{name}`` in the extraction)"
+    return phrase(template, "contributor", "schematic", names=names, simulated=name, kind=label, share=share)
 
 
 # curves
@@ -725,21 +693,102 @@ def plot_noise(curves, band, folder, name):
     save(figure, folder, name)
 
 
+# template
+
+# the code picks one variant of each family, by count or by a condition
+PHRASES = {
+    "simulated": ("one", "many"),
+    "schematic": ("none", "one", "many"),
+    "labels": ("schematic", "extracted"),
+    "contributor": ("schematic", "extracted"),
+    "drawn": ("one", "many"),
+    "undrawn": ("none", "one", "many"),
+}
+
+
+@dataclass
+class Template:
+    label: str
+    document: str
+    phrases: dict
+
+
+def read_template(path, families=PHRASES):
+    """The document, then phrases that each start at a line '@@ family.variant'.
+
+    Phrases are inline text, so their line breaks do not count.
+    """
+    label = os.path.basename(path)
+    if not os.path.isfile(path):
+        fail(f"{label} is missing")
+    with open(path, encoding="utf-8") as handle:
+        lines = handle.read().splitlines()
+    parts = [(None, [])]
+    for line_number, line in enumerate(lines, start=1):
+        if line.startswith("@@"):
+            match = re.fullmatch(r"@@ ([a-z_]+\.[a-z_]+)", line)
+            if not match:
+                fail(f"{label}:{line_number}: cannot read the phrase name in {line!r}")
+            if match.group(1) in [name for name, _ in parts]:
+                fail(f"{label}:{line_number}: phrase {match.group(1)} is defined twice")
+            parts.append((match.group(1), []))
+        else:
+            parts[-1][1].append(line)
+    document = "\n".join(parts[0][1]).rstrip()
+    if not document:
+        fail(f"{label} holds no document")
+    phrases = {name: " ".join(" ".join(body).split()) for name, body in parts[1:]}
+    declared = {f"{family}.{variant}" for family, variants in families.items() for variant in variants}
+    if set(phrases) != declared:
+        fail(f"{label}: phrase {', '.join(sorted(set(phrases) - declared)) or 'none'} is unknown to the code, "
+             f"and phrase {', '.join(sorted(declared - set(phrases))) or 'none'} is missing")
+    return Template(label, document, phrases)
+
+
+def substitute(text, values, where):
+    """Fill a string.Template; every placeholder needs a value and every value a placeholder."""
+    pattern = string.Template(text)
+    for match in pattern.pattern.finditer(text):
+        if match.group("invalid") is not None:
+            line = text.count("\n", 0, match.start()) + 1
+            fail(f"{where}: cannot read the placeholder at line {line}, write $$ for a dollar sign")
+    names = set(pattern.get_identifiers())
+    missing = sorted(names - set(values))
+    if missing:
+        fail(f"{where}: no value for placeholder {', '.join(missing)}")
+    unused = sorted(set(values) - names)
+    if unused:
+        fail(f"{where}: value {', '.join(unused)} has no placeholder")
+    wrong = sorted(name for name, value in values.items() if not isinstance(value, str))
+    if wrong:
+        fail(f"{where}: value {', '.join(wrong)} is not formatted as text")
+    return pattern.substitute(values)
+
+
+def phrase(template, family, variant, **values):
+    name = f"{family}.{variant}"
+    if name not in template.phrases:
+        fail(f"{template.label} has no phrase {name}")
+    return substitute(template.phrases[name], values, f"{template.label}, phrase {name}")
+
+
+def counted(template, family, count, **values):
+    return phrase(template, family, "none" if count == 0 else "one" if count == 1 else "many", **values)
+
+
+def merge(*groups):
+    values = {}
+    for group in groups:
+        twice = sorted(set(values) & set(group))
+        if twice:
+            fail(f"value {', '.join(twice)} is computed twice")
+        values.update(group)
+    return values
+
+
 # text
 
-def list_table(header, rows, widths=None):
-    lines = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        lines.append("   :widths: " + " ".join(str(width) for width in widths))
-    lines.append("")
-    for row in [header] + rows:
-        for index, text in enumerate(row):
-            lines.append((("   * - " if index == 0 else "     - ") + text).rstrip())
-    return lines + [""]
-
-
-def heading(text, mark):
-    return [text, mark * len(text), ""]
+HEADING = re.compile(r"([=\-~^\"'`#*+])\1*")
 
 
 def paragraph(text):
@@ -753,12 +802,59 @@ def paragraph(text):
     return lines + [line, ""]
 
 
-def image(name, text):
-    return [f".. image:: {name}", ""] + paragraph(text)
+def blocks(text):
+    found, block = [], []
+    for line in text.split("\n"):
+        if line.strip():
+            block.append(line)
+        elif block:
+            found.append(block)
+            block = []
+    return found + [block] if block else found
 
 
-def mv(value):
-    return f"{value * 1e3:g} mV"
+def is_paragraph(block):
+    if len(block) == 2 and HEADING.fullmatch(block[1]):
+        return False
+    return not block[0].startswith(("..", "::", "* ", "- ")) and not any(line[:1].isspace() for line in block)
+
+
+def check_tables(lines, label):
+    for start, line in enumerate(lines):
+        if line != ".. list-table::":
+            continue
+        widths, rows = None, []
+        for body in lines[start + 1:]:
+            if body and not body.startswith(" "):
+                break
+            if body.startswith("   :widths:"):
+                widths = len(body.split()) - 1
+            elif body.startswith("   * -"):
+                rows.append([body[len("   * -"):].strip()])
+            elif body.startswith("     -") and rows:
+                rows[-1].append(body)
+        counts = {len(row) for row in rows} | ({widths} if widths else set())
+        if not rows or len(counts) != 1:
+            title = rows[0][0] if rows else ""
+            fail(f"{label}: the table headed {title!r} has rows of {sorted({len(row) for row in rows})} cells "
+                 f"and {widths} widths")
+
+
+def render(template, values):
+    """The filled document, with every paragraph wrapped anew at 78 characters."""
+    text = substitute(template.document, values, template.label)
+    lines = []
+    for block in blocks(text):
+        lines += paragraph(" ".join(block)) if is_paragraph(block) else block + [""]
+    while lines and lines[-1] == "":
+        lines.pop()
+    check_tables(lines, template.label)
+    return lines
+
+
+def table_rows(rows):
+    return "\n".join((("   * - " if index == 0 else "     - ") + text).rstrip()
+                     for row in rows for index, text in enumerate(row))
 
 
 @dataclass
@@ -812,6 +908,30 @@ def figure_entries(config, record, tag, words):
     return entries
 
 
+def mismatch_entries(mismatch):
+    return [
+        Entry("Untrimmed input offset, mismatch samples", "``dac.offset_untrimmed_na``", mismatch["offset"], "nA",
+              "", mismatch["tag"], mismatch["run"]),
+        Entry("Sigma of the untrimmed input offset", "``dac.offset_untrimmed_na``", mismatch["sigma"], "nA",
+              "", mismatch["tag"], mismatch["run"]),
+        Entry("DAC range beyond the untrimmed output offset, mismatch samples", "``dac.cover_margin_pa``",
+              mismatch["cover"], "pA", "", mismatch["tag"], mismatch["run"]),
+        Entry("Largest input-referred DAC step, mismatch samples", "``dac.step_max_na``", mismatch["step"], "nA",
+              "", mismatch["tag"], mismatch["run"]),
+    ]
+
+
+def area_entries(record, tag):
+    entries = []
+    for cell in LAYOUTS:
+        if cell not in record.areas:
+            fail(f"{RECORD}/areas.csv has no area of {cell}")
+        area = record.areas[cell]
+        entries.append(Entry(f"Area, {cell}", f"``{cell}.area_um2``", Summary(area, area, area, 1), "um2", "",
+                             tag, f"signoff run signoff/{cell}.toml, record"))
+    return entries
+
+
 def spec_row(config, name):
     for spec in config["locked"] + config["project"]:
         if spec["name"] == name:
@@ -819,116 +939,76 @@ def spec_row(config, name):
     fail(f"{CONFIG} and its limits file have no row {name}")
 
 
-def introduction(pins):
-    text = [".. Generated by tools/datasheet.py from the committed records in runs/. Do not edit by hand.", ""]
-    text += heading("Divimo datasheet", "=")
-    text += paragraph(
-        "Divimo is a bidirectional current attenuator on IHP SG13G2, built from the 3.3 V sg13_hv devices. "
-        "It divides an electrode current of 25 to 300 nA of either sign by 30 (29.54 dB) and delivers the "
-        "result into the virtual node of a dual-slope readout held at half supply. The readout senses "
-        "500 pA to 25 nA, so the attenuated current stays within its range.")
-    text += paragraph(
-        "The attenuator is open loop. Its core is an unbalanced differential pair with one half in triode, "
-        "as in \"CMOS Current Attenuator for Electrochemical Sensing Applications\" (Section II), followed by "
-        "an output stage that splits the difference current by size ratios of like devices. The attenuation "
-        "is therefore set by geometry and moves little over process, supply, temperature and vctrl. A beta "
-        "multiplier on rppd biases every mirror, and a 6-bit sign-magnitude trim DAC at the input cancels "
-        "the offset.")
+# values of the template
 
-    text += heading("Block diagram", "-")
-    text += ["::", ""] + [f"   {line}".rstrip() for line in DIAGRAM.splitlines()] + [""]
-
-    text += heading("Pins", "-")
-    text += list_table(["Pin", "Direction", "Function"], [[f"``{pin}``", *PINS[pin]] for pin in pins], [10, 10, 60])
-    return text
-
-
-def conditions(config, vctrl_reach):
+def condition_values(config, pins):
     corners = config["corners"]
     typical = corner(config, TYPICAL)
     supplies = [float(entry["vdd"]) for entry in corners]
     temps = [float(entry["temp"]) for entry in corners]
-    text = heading("Operating conditions", "-")
-    text += list_table(["Parameter", "Condition"], [
-        ["Supply voltage vdd", f"{min(supplies):.1f} to {max(supplies):.1f} V, {float(typical['vdd']):.1f} V typical"],
-        ["Temperature", f"{min(temps):g} to {max(temps):g} C, {float(typical['temp']):g} C typical"],
-        ["Input current into in", "25 to 300 nA of either sign"],
-        ["Readout node on out", "held at vdd/2 by the readout"],
-        ["vctrl", f"vdd/2 within {mv(vctrl_reach)}, gate load only"],
-        ["trim0 to trim5", "0 or vdd, static"],
-    ], [30, 50])
-    text += paragraph("The simulations run at these corners:")
-    text += list_table(["Corner", "MOS", "vdd, V", "Temperature, C", "Passives"], [
-        [entry["name"], entry["process"], f"{float(entry['vdd']):.1f}", f"{float(entry['temp']):g}",
-         entry.get("res", "typical")] for entry in corners], [15, 10, 10, 15, 10])
-    return text
+    vctrl = [value for spec in config["locked"] for name, points in spec.get("at", {}).items()
+             if name == "vctrl_error" for value in (points if isinstance(points, list) else [points])]
+    if not vctrl:
+        fail("no row of the limits file sets vctrl_error")
+    return {
+        "pin_rows": table_rows([[f"``{pin}``", *PINS[pin]] for pin in pins]),
+        "supply_low": f"{min(supplies):.1f}",
+        "supply_high": f"{max(supplies):.1f}",
+        "supply_typical": f"{float(typical['vdd']):.1f}",
+        "temp_low": f"{min(temps):g}",
+        "temp_high": f"{max(temps):g}",
+        "temp_typical": f"{float(typical['temp']):g}",
+        "vctrl_mv": f"{max(abs(value) for value in vctrl) * 1e3:g}",
+        "corner_rows": table_rows([
+            [entry["name"], entry["process"], f"{float(entry['vdd']):.1f}", f"{float(entry['temp']):g}",
+             entry.get("res", "typical")] for entry in corners]),
+    }
 
 
-def characteristics(config, record, entries, band, shares):
-    typical = corner(config, TYPICAL)
-    band_text = f"{band[0]:g} to {band[1]:g} Hz"
-    text = heading("Electrical characteristics", "-")
-    text += paragraph(
-        f"The figures come from the run of ``signoff run {CONFIG}`` that ``make record`` keeps, unless the "
-        f"Run column names another run. The verdict of that run was ``{record.verdict}``. "
-        f"{netlist_sentence(config)}, and these figures are tagged extracted"
-        + (", although signoff labels the rows as on the schematic because of the trim DAC."
-           if record.netlists == {"schematic"} else "."))
-    text += paragraph(
-        f"The first {len(config['locked'])} rows are the specification's and the next {len(config['project'])} "
-        "are the project's own, each judged by signoff against the limit beside it. The remaining entries are "
-        "figures that no row judges at every corner, named by bench and figure. Min and Max are taken over the "
-        "corners, the at-points and the mismatch samples that the run holds. Typ is the value at the typical "
-        f"corner with vctrl at half supply and, for the trim rows, at {float(typical['temp']):g} C. Where the "
-        "typical corner holds several values and none of them is nominal, Typ is their mean. A figure "
-        "with a single value is shown once, under Typ, and a dash marks a typical value that the run "
-        "does not report.")
-    text += list_table(["Parameter", "Name", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Run"],
-                       [entry.row() for entry in entries], [34, 18, 8, 10, 8, 6, 10, 8, 14])
+def netlist_values(template, config, record):
+    drawn = [name for name in config["cells"] if name in config["drawn"]]
+    schematic = [name for name in config["cells"] if name not in config["drawn"]]
+    if not drawn:
+        fail(f"{CONFIG} draws no cell, but the record is tagged extracted")
+    kinds = sorted({PARASITICS.get(config["drawn"][name].get("parasitics", "c"), "") for name in drawn})
+    if "" in kinds or len(kinds) != 1:
+        fail(f"{CONFIG}: unknown or mixed parasitics on the drawn cells")
+    simulated = counted(template, "simulated", len(drawn), cells=capital(cell_list(drawn)), parasitics=kinds[0])
+    named = {"cells": cell_list(schematic)} if schematic else {}
+    return {
+        "config": CONFIG,
+        "verdict": record.verdict,
+        "netlists": counted(template, "schematic", len(schematic), simulated=simulated, **named),
+        "labels": phrase(template, "labels", "schematic" if record.netlists == {"schematic"} else "extracted"),
+        "locked_count": str(len(config["locked"])),
+        "project_count": str(len(config["project"])),
+    }
+
+
+def noise_values(template, record, band, ranking):
     low, high = band
-    text += paragraph(
-        f"The noise band of {band_text} is the noise bandwidth of a {1 / (2 * high) * 1e3:g} ms integration "
-        f"over a {1 / low:g} s record. The readout resistor ``rread`` is noiseless in the noise deck "
-        "(``noisy=0``), because it only stands in for the virtual node of the readout, and its noise would "
-        "not count anyway, because in series with the high output impedance of ``out`` its noise current "
-        "flows back through the resistor itself and hardly reaches the readout.")
-    text += paragraph(
-        "The three largest contributors to the output noise at the typical corner, as shares of the noise "
-        f"power over the band, are {shares[0]}, {shares[1]} and {shares[2]}.")
-    text += paragraph("The input pin at each corner:")
-    text += list_table(["Corner", "Input pin voltage, V", "Input resistance, kOhm"], [
+    values = {
+        "noise_low": f"{low:g}",
+        "noise_high": f"{high:g}",
+        "integration_ms": f"{1 / (2 * high) * 1e3:g}",
+        "record_s": f"{1 / low:g}",
+    }
+    for rank in range(1, 4):
+        share = figure_at(record, "model", f"noise_share_{rank}_pct", TYPICAL)
+        device, kind, listed, schematic = ranking[rank - 1]
+        if abs(listed - share) > 0.01 * share:
+            fail(f"noise ranking gives {listed:g} % for rank {rank}, the model bench {share:g} %")
+        values[f"contributor_{rank}"] = contributor(template, device, kind, schematic, number(share, 3))
+    return values
+
+
+def input_pin_values(record):
+    return {"input_pin_rows": table_rows([
         [name, number(figure_at(record, "linearity", "vin_v", name)),
-         number(figure_at(record, "linearity", "rin_kohm", name))] for name in CURVE_CORNERS], [20, 20, 20])
-    return text
+         number(figure_at(record, "linearity", "rin_kohm", name))] for name in CURVE_CORNERS])}
 
 
-def curves_section(config, band, sample_count):
-    text = heading("Characteristic curves", "-")
-    text += image("datasheet_transfer.png",
-                  "Transfer and nonlinearity at the three corners. The residual is taken from a line fitted to "
-                  "each direction, 0 to +300 nA and 0 to -300 nA, in percent of the full-scale output.")
-    text += image("datasheet_offset_temperature.png",
-                  f"Trimmed output offset of the {sample_count} mismatch samples at the typical corner, each with "
-                  f"the code found at {float(corner(config, TYPICAL)['temp']):g} C, with the limits of the rows.")
-    text += image("datasheet_dac.png", "Output current of the trim DAC against the code at zero input, typical.")
-    text += image("datasheet_noise.png",
-                  f"Output noise density at the three corners, with the band of {band[0]:g} to {band[1]:g} Hz shaded.")
-    return text
-
-
-def model_section(config, record, breakdown):
-    text = heading("Behavioural model", "-")
-    text += paragraph(
-        "The model bench (``python3 -m divimo.agreement``) characterises the blocks of the simulated netlist "
-        "by sweeps: the copy ratio, the size ratio and the tail current of the pair, the transconductor ratio, "
-        "the bridging share and the secout sink and class A currents, each against the current that sets its "
-        "operating point. The model solves the large-signal balance of the input stage and the pair for every "
-        "input current. The offset terms are referred to the input and nearly cancel, and the offset sigma "
-        "terms are first-order sensitivities of the output to the strength of each device, with the kit's "
-        "mismatch coefficients. The transistor figures are those of the same corner in the record.")
-    header = ["Figure", "Unit"]
-    for name in CURVE_CORNERS:
-        header += [f"Model, {name}", f"Transistors, {name}"]
+def model_values(config, record, breakdown):
     rows = []
     for label, unit, figure, reference in MODEL_ROWS:
         row = [label, unit]
@@ -941,87 +1021,44 @@ def model_section(config, record, breakdown):
             else:
                 row.append(number(figure_at(record, *reference, name)))
         rows.append(row)
-    text += list_table(header, rows, [26, 6, 8, 8, 8, 8, 8, 8])
 
     model_groups = sorted(figure[len("model_sigma_"):-len("_na")] for bench, figure in record.figures
                           if bench == "model" and re.fullmatch(r"model_sigma_\w+_na", figure))
     if not model_groups:
         fail(f"{RECORD}/figures.csv has no offset sigma terms of the model")
     groups = list(breakdown["sigma"]) + [group for group in model_groups if group not in breakdown["sigma"]]
-    header = ["Group"] + [f"Model, {name}" for name in CURVE_CORNERS]
-    header.append(f"Transistors, {TYPICAL}, {breakdown['tag']}, {breakdown['seeds']} seeds")
-    rows = []
+    sigma_rows = []
     for group in groups:
         row = [f"``{group}``"]
         for name in CURVE_CORNERS:
             row.append(number(figure_at(record, "model", f"model_sigma_{group}_na", name))
                        if group in model_groups else DASH)
         row.append(number(breakdown["sigma"][group]) if group in breakdown["sigma"] else DASH)
-        rows.append(row)
-    text += paragraph(
-        "Sigma of the untrimmed input offset in nA, by device group. The transistor column runs the kit's "
-        "mismatch on one group at a time (``make mismatch-breakdown``).")
-    text += list_table(header, rows, [20, 12, 12, 12, 20])
+        sigma_rows.append(row)
 
-    agreement = [f"{number(figure_at(record, 'model', 'agreement_db', name))} dB at {name}" for name in CURVE_CORNERS]
-    text += paragraph(
-        "The row ``model_agreement`` takes the larger of the two attenuation differences between the model "
-        f"and the transistors: {', '.join(agreement[:-1])} and {agreement[-1]}, against its limit of "
-        f"{spec_row(config, 'model_agreement')['max']:g} dB.")
-    text += image("datasheet_model.png", "Nonlinearity residual of the model and of the transistors at the three "
-                  "corners, from the transfer of the model bench.")
-    return text
+    values = {
+        "model_rows": table_rows(rows),
+        "sigma_rows": table_rows(sigma_rows),
+        "breakdown_netlist": breakdown["tag"],
+        "breakdown_seeds": str(breakdown["seeds"]),
+        "agreement_limit": f"{spec_row(config, 'model_agreement')['max']:g}",
+    }
+    for name in CURVE_CORNERS:
+        values[f"agreement_{name}"] = number(figure_at(record, "model", "agreement_db", name))
+    return values
 
 
-def layout_section(config):
+def layout_values(template, config):
     undrawn = [name for name in config["cells"] if name not in config["drawn"]]
-    layout = (f"{capital(cell_phrase(LAYOUTS))} are drawn from the kit's PCells, and their areas are given "
-              "with the electrical characteristics.")
-    if undrawn:
-        layout += f" {capital(cell_phrase(undrawn))} {'is' if len(undrawn) == 1 else 'are'} not drawn."
-    text = heading("Layout", "-") + paragraph(layout)
-    for cell in LAYOUTS:
-        text += image(f"{cell}_layout.png", f"Layout of the {cell}.")
-    return text
+    named = {"cells": capital(cell_list(undrawn))} if undrawn else {}
+    return {
+        "drawn": counted(template, "drawn", len(LAYOUTS), cells=capital(cell_list(LAYOUTS))),
+        "undrawn": counted(template, "undrawn", len(undrawn), **named),
+    }
 
 
-def notes(config, vctrl_reach, nodeset):
-    temps = [float(entry["temp"]) for entry in config["corners"]]
-    text = heading("Application notes", "-")
-    text += heading("Trim", "~")
-    text += paragraph(
-        f"Trim at {float(corner(config, TYPICAL)['temp']):g} C with zero input. Step the code over -31 to +31, "
-        "read the output current at each code and keep the code of the least output magnitude, which is what "
-        "the project's trim testbench does. The sign pin ``trim5`` is high for codes from 0 up, and a positive "
-        f"code adds current into ``in``. The code then holds over {min(temps):g} to {max(temps):g} C without a "
-        "second trim (rows ``offset_trimmed``, ``offset_over_temperature`` and their mismatch forms).")
-    text += heading("vctrl", "~")
-    text += paragraph(
-        f"Drive ``vctrl`` within {mv(vctrl_reach)} of half supply with a gate load only. It reaches only "
-        "gates and sets the levels of the tail, ``copy`` and ``secout`` nodes but no current, so it barely "
-        "moves the offset (rows ``offset_trimmed_vctrl`` and ``main_figure_vctrl``) and must not be used "
-        "to trim.")
-    text += heading("Bias operating point", "~")
-    text += paragraph(
-        "The beta multiplier has a second DC solution near twice its current, which a DC sweep or an "
-        "operating point can land on. Start every DC analysis from the running state with the node set of "
-        "the testbench fixture, where ``xdut`` stands for the instance of divimo in the enclosing netlist:")
-    text += ["::", "", f"   {nodeset}", ""]
-    text += paragraph(
-        "The bias starts by its static start-up branch from a supply ramp (rows ``startup_bias`` and "
-        "``startup_time``). To simulate start-up, ramp the supply from 0 V with every node at 0 V (``uic``) "
-        "as the start-up testbench does, because an operating point that fails to converge is silently "
-        "replaced by a transient one and can leave the bias in its zero state.")
-
-    text += heading("Logic rows", "-")
-    text += paragraph(
-        "The logic rows of the specification (a self-checking testbench, a reset test, an OpenROAD flow and "
-        "a planted logic fault) do not apply, because Divimo contains no clocked logic. Its trim pins are "
-        "static levels.")
-    return text
-
-
-def generate(root, output):
+def generate(root, output, template_path=TEMPLATE):
+    template = read_template(template_path)
     config = load_config(root)
     record = load_record(root)
     tag = "extracted"
@@ -1040,16 +1077,9 @@ def generate(root, output):
         fail(f"{CONFIG} draws {sorted(config['drawn'])}, the datasheet shows the layouts of {list(LAYOUTS)}")
     for cell in LAYOUTS:
         path_of(root, f"doc/{cell}_layout.png")
-        if cell not in record.areas:
-            fail(f"{RECORD}/areas.csv has no area of {cell}")
     offset_limits = [(name, float(spec_row(config, name)["max"]))
                      for name in ("offset_trimmed_mismatch", "offset_over_temperature_mismatch")]
 
-    vctrl = [value for spec in config["locked"] for name, points in spec.get("at", {}).items()
-             if name == "vctrl_error" for value in (points if isinstance(points, list) else [points])]
-    if not vctrl:
-        fail("no row of the limits file sets vctrl_error")
-    vctrl_reach = max(abs(value) for value in vctrl)
     words = {
         "noise": f"{band[0]:g} to {band[1]:g} Hz",
         "band": f"{RECOVERY_BAND * 100:g} %",
@@ -1058,51 +1088,45 @@ def generate(root, output):
         "length": f"{stimulus['overload_ms']:g} ms",
         "dip": f"{stimulus['dip_us']:g} us supply dip to {stimulus['dip_v']:g} V",
     }
-
     entries = row_entries(config, record, tag)
     entries += figure_entries(config, record, tag, words)
-    entries += [
-        Entry("Untrimmed input offset, mismatch samples", "``dac.offset_untrimmed_na``", mismatch["offset"], "nA",
-              "", mismatch["tag"], mismatch["run"]),
-        Entry("Sigma of the untrimmed input offset", "``dac.offset_untrimmed_na``", mismatch["sigma"], "nA",
-              "", mismatch["tag"], mismatch["run"]),
-        Entry("DAC range beyond the untrimmed output offset, mismatch samples", "``dac.cover_margin_pa``",
-              mismatch["cover"], "pA", "", mismatch["tag"], mismatch["run"]),
-        Entry("Largest input-referred DAC step, mismatch samples", "``dac.step_max_na``", mismatch["step"], "nA",
-              "", mismatch["tag"], mismatch["run"]),
-    ]
-    for cell in LAYOUTS:
-        area = record.areas[cell]
-        entries.append(Entry(f"Area, {cell}", f"``{cell}.area_um2``", Summary(area, area, area, 1), "um2", "",
-                             tag, f"signoff run signoff/{cell}.toml, record"))
+    entries += mismatch_entries(mismatch)
+    entries += area_entries(record, tag)
 
-    shares = []
-    for rank in range(1, 4):
-        share = figure_at(record, "model", f"noise_share_{rank}_pct", TYPICAL)
-        device, kind, listed, schematic = ranking[rank - 1]
-        if abs(listed - share) > 0.01 * share:
-            fail(f"noise ranking gives {listed:g} % for rank {rank}, the model bench {share:g} %")
-        shares.append(f"{device_text(device, kind, schematic)} with {number(share, 3)} %")
+    values = merge(
+        condition_values(config, pins),
+        netlist_values(template, config, record),
+        {"characteristic_rows": table_rows([entry.row() for entry in entries])},
+        noise_values(template, record, band, ranking),
+        input_pin_values(record),
+        {"sample_count": str(len(samples))},
+        model_values(config, record, breakdown),
+        layout_values(template, config),
+        {"nodeset": nodeset},
+    )
+    lines = render(template, values)
 
-    text = introduction(pins)
-    text += conditions(config, vctrl_reach)
-    text += characteristics(config, record, entries, band, shares)
-    text += curves_section(config, band, len(samples))
-    text += model_section(config, record, breakdown)
-    text += layout_section(config)
-    text += notes(config, vctrl_reach, nodeset)
-    while text and text[-1] == "":
-        text.pop()
+    plots = {
+        "datasheet_transfer.png": (plot_transfer, linearity),
+        "datasheet_offset_temperature.png": (
+            plot_offset, temperatures, samples,
+            [(f"{name}, at most {value:g} pA", value) for name, value in offset_limits]),
+        "datasheet_dac.png": (plot_dac, codes),
+        "datasheet_noise.png": (plot_noise, noise, band),
+        "datasheet_model.png": (plot_model, modelled),
+    }
+    shown = [line[len(".. image:: "):] for line in lines if line.startswith(".. image:: ")]
+    known = list(plots) + [f"{cell}_layout.png" for cell in LAYOUTS]
+    strange, hidden = sorted(set(shown) - set(known)), sorted(set(known) - set(shown))
+    if strange or hidden:
+        fail(f"{template.label} shows images {strange} that are neither plotted nor drawn, "
+             f"and leaves out {hidden}")
 
     os.makedirs(output, exist_ok=True)
-    plot_transfer(linearity, output, "datasheet_transfer.png")
-    plot_offset(temperatures, samples, [(f"{name}, at most {value:g} pA", value) for name, value in offset_limits],
-                output, "datasheet_offset_temperature.png")
-    plot_dac(codes, output, "datasheet_dac.png")
-    plot_noise(noise, band, output, "datasheet_noise.png")
-    plot_model(modelled, output, "datasheet_model.png")
+    for name, (draw, *data) in plots.items():
+        draw(*data, output, name)
     with open(os.path.join(output, "datasheet.rst"), "w", encoding="utf-8", newline="\n") as handle:
-        handle.write("\n".join(text) + "\n")
+        handle.write("\n".join(lines) + "\n")
 
 
 def main(argv):
