@@ -4,13 +4,10 @@
 xref dacref dacref vdd vdd sg13_hv_pmos w=2.83u l=17u m=77 ; 77 units wide, sources get 1/77 at equal density, an lsb near 1.3 nA
 xfold ngate dacref vdd vdd sg13_hv_pmos w=2.83u l=17u m=8 ; 8 units, 10.4 nA into the nmos diode
 xndio ngate ngate vss vss sg13_hv_nmos w=8.5u l=17u m=8 ; 8 units, sinks get 1/8 at equal density
-cw_dacref dacref vss 70f ; 350 um gate bus over reference and sources
-cw_ngate ngate vss 110f ; 550 um gate bus over sinks and standing sink
 
 * dump held near in
 xdump dump dump vdd vdd sg13_hv_pmos w=1.5u l=12u ; near 0.9 V source-gate over 50 to 130 nA, like the input diode
 xstand dump ngate vss vss sg13_hv_nmos w=150u l=2u ng=10 ; about 90 nA, covers the 37 nA swing, ratio uncritical
-cw_dump dump vss 40f ; 200 um bus to the steering cells
 
 * sources
 xsrc0_0 src0 dacref vdd trim_unit_p
@@ -77,19 +74,6 @@ xsnk4_12 snk4 ngate vss trim_unit_n
 xsnk4_13 snk4 ngate vss trim_unit_n
 xsnk4_14 snk4 ngate vss trim_unit_n
 xsnk4_15 snk4 ngate vss trim_unit_n
-
-
-* group wires, 1 fF per 5 um
-cw_src0 src0 vss 2f
-cw_src1 src1 vss 4f
-cw_src2 src2 vss 8f
-cw_src3 src3 vss 16f
-cw_src4 src4 vss 32f
-cw_snk0 snk0 vss 3f
-cw_snk1 snk1 vss 5f
-cw_snk2 snk2 vss 10f
-cw_snk3 snk3 vss 20f
-cw_snk4 snk4 vss 40f
 
 * sign decode
 xsignp sign_n trim5 vdd vdd sg13_hv_pmos w=0.5u l=1u ; minimum width, long enough for fA leakage
