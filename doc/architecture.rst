@@ -169,11 +169,26 @@ reports the unit current as ``ibias_na``. Every DC analysis starts from
 an unstable operating point near twice its current that a DC solution can
 land on.
 
-The testbenches include ``circuits/divimo.spice`` only. The blocks below it
-come from the configuration, so a drawn block is simulated from its
-extraction. Every post script and the trim command fail their run when a
-subcircuit is defined twice in the simulated netlist, because ngspice would
-silently keep the first definition.
+No testbench includes a top-level file. Every testbench is a command
+(``python3 -m divimo.bench NAME``, ``divimo.trim`` or ``divimo.agreement``)
+that writes its deck from the corner header, the netlist that the
+configuration supplies, the fixture, one instance ``xdut`` of the top cell and
+the testbench body in ``benches/NAME.sp``. The configuration lists the top cell
+with the leaves, so each configuration supplies exactly one definition of it:
+
+========================  ==========================================================
+Configuration             Top cell simulated
+========================  ==========================================================
+``signoff/divimo.toml``   ``circuits/divimo_loaded.spice``, the schematic top level
+                          with its estimated wire loads, over the extracted leaves
+``signoff/macro.toml``    the extraction of the drawn macro
+========================  ==========================================================
+
+``circuits/divimo.spice`` is the same top level without the wire loads, which
+LVS compares with the drawn macro, and a unit test holds the two files to the
+same instances. A top cell of another name is given with ``--top CELL``.
+Every command fails its run when a subcircuit is defined twice in the deck it
+wrote, because ngspice would silently keep the first definition.
 
 ===========  =================================================================
 Testbench    What it runs

@@ -170,6 +170,17 @@ Tie strips beside the gates
    against 0.22 um for M1.e, which is the 0.06 um margin of the core's
    wide-line row.
 
+Steering row of the trim DAC
+   At a 2.2 um pitch the minimum PMOS PCells of the steering cells left only
+   0.16 um between their pSD shapes, against 0.31 um (pSD.b). The row is now
+   drawn at a 2.4 um pitch, with one steering cell every 20 um.
+
+Well ties between PMOS columns of the trim DAC
+   The well ties of neighbouring PMOS columns ended 1.32 um apart, which left
+   their nBuLay 0.84 um apart against 1.5 um for the same net (NBL.b). Each
+   column's tie now runs the full 21 um column pitch, so neighbouring ties
+   abut.
+
 Wiring capacitance
    The extracted core carries 4.8 pF of wiring and the bias 1.2 pF, against
    the 0.3 pF that the schematic estimates held. The kit's Magic deck counts
@@ -191,6 +202,18 @@ Planted fault build stopped in a clean clone
 
 Testbenches
 -----------
+
+Wire loads on the testbench instance
+   The top level's estimated wire loads were first hung on ``xdut.nbias``
+   and ``xdut.dacref`` from a file that the configuration gives to every
+   simulation. In the model's output-stage block testbench, which has no
+   ``xdut``, the two capacitors were left on nodes of their own, and the
+   first point of its DC sweep landed on an operating point with the class A
+   source off, so the currents at ``out`` did not add up and the model bench
+   failed. The loads now sit inside the simulated top level
+   (``circuits/divimo_loaded.spice``), which only the top's own testbenches
+   see.
+
 
 Flat transfer under another BLAS kernel
    Least squares on a flat transfer gave a slope of -8.8e-22 with the

@@ -71,14 +71,15 @@ def main(argv):
 
     areas = []
     for folder in drawn:
-        cell = os.path.basename(folder)
+        name = os.path.basename(folder)
         if not os.path.isfile(os.path.join(folder, "report.json")):
-            fail(f"{folder}/report.json is missing; run signoff run signoff/{cell}.toml first")
+            fail(f"{folder}/report.json is missing; run signoff run signoff/{name}.toml first")
         with open(os.path.join(folder, "report.json")) as handle:
             found = json.load(handle).get("figures", {})
-        if f"{cell}.area_um2" not in found:
-            fail(f"{folder}/report.json has no area of {cell}")
-        areas.append((cell, found[f"{cell}.area_um2"]))
+        cells = [(figure[:-len(".area_um2")], value) for figure, value in found.items() if figure.endswith(".area_um2")]
+        if not cells:
+            fail(f"{folder}/report.json has no cell area")
+        areas.extend(cells)
 
     if os.path.isdir(target):
         shutil.rmtree(target)
