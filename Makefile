@@ -20,7 +20,7 @@ CROSSINGS = \
 
 BLOCKS = bias trim_dac core
 
-.PHONY: test sim signoff gds pictures crossings trim-mismatch dac-mismatch mismatch-breakdown record datasheet datasheet-check clean
+.PHONY: test sim signoff gds pictures macro-picture crossings trim-mismatch dac-mismatch mismatch-breakdown record datasheet datasheet-check clean
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -41,6 +41,16 @@ KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz
 build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	$(KLAYOUT_RUN) -rd output=$@ -r $<; status=$$?; rm -rf $$tmp; exit $$status
+
+# the macro places the three drawn cells and writes its abstract beside its GDS
+build/gds/divimo.gds: layout/divimo.py build/gds/core.gds build/gds/bias.gds build/gds/trim_dac.gds
+	@mkdir -p build/gds build/lef
+	$(KLAYOUT_RUN) -rd output=$@ -rd lef=build/lef/divimo.lef -r $<; status=$$?; rm -rf $$tmp; exit $$status
+
+build/lef/divimo.lef: build/gds/divimo.gds
+
+macro-picture: build/gds/divimo.gds
+	$(PYTHON) tools/macro_png.py build/gds/divimo.gds doc/divimo_macro.png
 
 pictures: gds
 	for cell in core bias trim_dac; do \
