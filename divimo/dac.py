@@ -7,6 +7,10 @@ from .errors import MeasurementError
 CODES = tuple(range(-31, 32))
 PINS = ("trim0", "trim1", "trim2", "trim3", "trim4", "trim5")
 
+# the search reads codes this far on each side of the straight-line estimate, and moves on while
+# the least output lies at an end of its window
+WINDOW = 3
+
 
 def code_pins(code):
     """Pin levels (0 or 1) for a signed trim code, trim5 being the sign.
@@ -52,7 +56,37 @@ def dac_figures(outputs, slope):
     }
 
 
-def trim_search(outputs):
-    """Code with the least |i_out| at zero input. Ties go to the smaller |code|, then to the positive code."""
-    outputs = code_outputs(outputs)
-    return min(CODES, key=lambda code: (abs(outputs[code + 31]), abs(code), -code))
+def trim_search(outputs, codes=CODES):
+    """Code with the least |i_out| at zero input, among codes (every code by default).
+
+    Ties go to the smaller |code|, then to the positive code.
+    """
+    codes = tuple(int(code) for code in codes)
+    outputs = np.asarray(outputs, dtype=float)
+    if codes == CODES:
+        outputs = code_outputs(outputs)
+    elif outputs.shape != (len(codes),) or not codes or not np.all(np.isfinite(outputs)):
+        raise MeasurementError(f"need {len(codes)} finite outputs for codes {codes[0] if codes else ''}.., "
+                               f"got shape {outputs.shape}")
+    if any(not -31 <= code <= 31 for code in codes) or len(set(codes)) != len(codes):
+        raise MeasurementError(f"codes {codes} are not distinct codes in -31..31")
+    best = min(range(len(codes)), key=lambda index: (abs(outputs[index]), abs(codes[index]), -codes[index]))
+    return codes[best]
+
+
+def estimate_code(low, zero, high):
+    """Code that a straight line through the outputs at codes -31, 0 and +31 puts nearest zero output."""
+    slope = (high - low) / 62
+    if not slope > 0:
+        raise MeasurementError(f"DAC output does not rise from code -31 to +31 ({low:g} to {high:g} A)")
+    return int(np.clip(np.rint(-zero / slope), -31, 31))
+
+
+def window(centre, reach=WINDOW):
+    """Codes within reach of centre, cut at -31 and +31."""
+    return tuple(range(max(-31, centre - reach), min(31, centre + reach) + 1))
+
+
+def at_edge(code, codes):
+    """Whether code is the low or high end of a window that the code range goes on beyond."""
+    return (code == codes[0] and code > -31) or (code == codes[-1] and code < 31)

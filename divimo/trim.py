@@ -6,7 +6,7 @@ import numpy as np
 
 from .bench import alive_bias
 from .corners import expected
-from .dac import CODES, trim_search
+from .dac import at_edge, estimate_code, trim_search, window
 from .deck import SUPPLY, command_inputs, dut, project_file, run_command, run_deck, top_cell
 from .errors import MeasurementError
 from .guard import check_alive
@@ -15,17 +15,20 @@ from .spicedata import read_table
 
 SEARCH_TEMP = 27
 
+# every code step that turns a steering cell costs the extracted dac several gmin-stepping
+# points, so the search reads the ends and the middle, then a window around the estimate
 SEARCH = """
 .param code=0
 .control
 set wr_singlescale
 set wr_vecnames
-dc vcode -31 31 1
+dc vcode {low} {high} {step}
 let iout = i(vread)
 let ibias = -i(vprobe)
 wrdata {table} iout ibias
 .endc
 """
+ROUNDS = 8
 
 CHECK = """
 .param code={code}
@@ -51,16 +54,32 @@ def at_temperature(header, temp):
     return re.sub(r"(?m)^\.temp\s.*$", f".temp {temp}", header)
 
 
+def sweep(path, name, header, top, codes):
+    step = 31 if len(codes) == 3 and codes[0] == -31 and codes[-1] == 31 else 1
+    simulate(path, name, header, SEARCH.format(low=codes[0], high=codes[-1], step=step, table=f"{name}.dat"), top)
+    table = read_table(os.path.join(path, f"{name}.dat"), ["v-sweep", "iout", "ibias"], rows=len(codes))
+    if not np.allclose(table["v-sweep"], codes, atol=1e-6):
+        raise MeasurementError(f"{name}: the code sweep does not run over {codes[0]}..{codes[-1]}")
+    alive_bias(table["ibias"])
+    return table["iout"]
+
+
+def search(path, header, top):
+    """Code of least output at zero input, and the outputs at codes -31 and +31."""
+    low, zero, high = sweep(path, "search_ends", header, top, (-31, 0, 31))
+    code = estimate_code(low, zero, high)
+    for attempt in range(ROUNDS):
+        codes = window(code)
+        code = trim_search(sweep(path, f"search_{attempt}", header, top, codes), codes)
+        if not at_edge(code, codes):
+            return code, low, high
+    raise MeasurementError(f"the least output still lies at the end of the window after {ROUNDS} windows")
+
+
 def main():
     top = top_cell(sys.argv[1:])
     path, header = command_inputs()
-
-    simulate(path, "search", at_temperature(header, SEARCH_TEMP), SEARCH.format(table="search.dat"), top)
-    search = read_table(os.path.join(path, "search.dat"), ["v-sweep", "iout", "ibias"], rows=len(CODES))
-    if not np.allclose(search["v-sweep"], CODES, atol=1e-6):
-        raise MeasurementError("code sweep does not run -31..31")
-    alive_bias(search["ibias"])
-    code = trim_search(search["iout"])
+    code, low, high = search(path, at_temperature(header, SEARCH_TEMP), top)
 
     simulate(path, "check", header, CHECK.format(code=code, table="check.dat"), top)
     check = read_table(os.path.join(path, "check.dat"), ["i-sweep", "iout", "ibias"], rows=3)
@@ -68,7 +87,7 @@ def main():
     minus25, zero, plus25 = check["iout"][np.argsort(check["i-sweep"])]
     slope = (plus25 - minus25) / 50e-9
     check_alive("slope", slope, expected("slope"))
-    span = (search["iout"][-1] - search["iout"][0]) / slope * 1e9
+    span = (high - low) / slope * 1e9
     check_alive("span_na", span, expected("span_na"))
 
     print_figures({

@@ -201,7 +201,9 @@ trim         command (``python3 -m divimo.trim``): code search at 27 C, then
 startup      operating point with the supply held on (the running state), then
              a supply ramp from 0 V on every node
 function     transient from power-up with electrode steps of 0, +300 and
-             -300 nA and 10 us edges
+             -300 nA and 10 us edges, with the charge at ``out`` in the first
+             0.5 ms after the supply ramp and the time after which less than
+             1 pC of the power-up transient remains
 dac_drift    DAC span at 0, 27 and 70 C
 recovery     transient with a 20 us supply dip to 2.5 V at +100 nA, then
              +-3 uA overloads of 2 ms, each followed by +-100 nA
@@ -209,6 +211,17 @@ model        command (``python3 -m divimo.agreement``): the block testbenches,
              the model, the whole circuit's linearity sweep and the noise
              analysis at the same corner
 ===========  =================================================================
+
+The power-up charge is the electrode's own. The supply ramp leaves the
+double layer charged to about the level of the fixture's half supply, and the
+input diode then charges it to the level of ``in``, about 0.75 V higher, with
+the time constant of the double layer over the solution and input
+resistances (about 95 us). The attenuator passes that charge to ``out``
+divided by 30, as it passes any electrode current, so 16 to 20 pC reach the
+readout in the first 0.5 ms (CI run, every corner). The circuit cannot reduce
+it without moving ``in`` towards the electrode's return, which only the
+closed-loop version does, so the datasheet tells integrators when the readout
+may start, and project rows hold both figures at every corner.
 
 Each DC testbench fails its run when the unit current, the slope or the DAC
 span is below half of its least value over process, supply and temperature
@@ -373,11 +386,12 @@ readout current is taken from the source that holds the virtual node.
 Layout
 ------
 
-The core and the bias are drawn by ``layout/core.py`` and ``layout/bias.py``
-from the kit's PCells, and ``make gds`` writes ``build/gds/core.gds`` and
-``build/gds/bias.gds``. Each schematic device is one PCell device, so the
-extracted netlist has the schematic's devices and mismatch draws. The trim
-DAC stays schematic. Extraction is capacitance only.
+The core, the bias and the trim DAC are drawn by ``layout/core.py``,
+``layout/bias.py`` and ``layout/trim_dac.py`` from the kit's PCells, and
+``make gds`` writes their GDS files under ``build/gds``. Each schematic device
+is one PCell device, or as many unit devices as its ``m`` or ``ng`` says, so
+the extracted netlist has the schematic's devices. Extraction is capacitance
+only.
 
 =====  =====================  ==========  ===========================================
 Cell   Size                   Area        Common-centroid groups, dummies at the ends
@@ -390,22 +404,65 @@ bias   90.6 x 205.1 um        18575 um2   xm2a xm2b xm1 xm2c xm2d (with the star
                                           unit halves outside); the pbias copies
                                           around xpps; the two rppd strings
                                           interdigitated
+dac    286.1 x 189.6 um       54241 um2   every bit group about the centre of its
+                                          array: 31 sources with the 77 reference
+                                          and 8 fold units in a 5 x 25 PMOS array,
+                                          31 sinks with the 8 diode units in a
+                                          3 x 13 NMOS array, each in a ring of
+                                          dummies
 =====  =====================  ==========  ===========================================
 
-The areas are the ``area_um2`` figures of ``signoff run signoff/core.toml`` and
-``signoff run signoff/bias.toml``. Every NMOS that copies a gate voltage
+The areas are the ``area_um2`` figures of ``signoff run signoff/core.toml``,
+``signoff/bias.toml`` and ``signoff/trim_dac.toml``. Because 77 is odd, one
+reference unit of the DAC pairs with an inner dummy, which moves the
+reference's centroid by 1/77 of a column pitch. The steering cells and the
+sign inverter sit in a row of small devices below each array. Every NMOS that copies a gate voltage
 from another cell or from ``xnr`` is drawn in the orientation of the bias
 unit. The kit's LU.b deck passes an N+ area of which any part lies within
 20 um of a substrate tie, so ``python3 -m divimo.layout_rules`` measures the
 distance from every part of every N+ area outside a well, and the wide-line
 spacing of M1.e, M1.f, Mn.e, Mn.f and TM2.bR, and the analog configurations
-hold both. The largest tie distance is 13.7 um in the core and 11.8 um in
-the bias, and the least wide-line margin is 0.06 um in the core and 0.13 um
-in the bias.
+hold both. The largest tie distance is 13.7 um in the core, 11.8 um in
+the bias and 15.45 um in the DAC, and the least wide-line margin is 0.06 um
+in the core and the DAC and 0.13 um in the bias.
 
 .. image:: core_layout.png
 
 .. image:: bias_layout.png
+
+.. image:: trim_dac_layout.png
+
+The macro
+~~~~~~~~~
+
+``layout/divimo.py`` reads the three GDS files, places the cells in one row
+(DAC, core, bias, bottoms aligned) in the top cell ``divimo`` and draws the
+top-level nets as straight wires with vias. ``in`` joins the core's input
+diode and the DAC's steering switches in the 8 um gap between them, and
+``dacref`` runs from the bias to the DAC on Metal5 over the core. Before it
+writes anything, the script checks that every top-level wire keeps 0.3 um
+from every other net. The same script writes the LEF abstract
+(``build/lef/divimo.lef``), with every pin on its metal and obstructions over
+Metal1 to Metal5. ``make build/gds/divimo.gds`` builds both.
+
+=========  =========  ======  ===============================================
+Pin        Layer      Edge    Position
+=========  =========  ======  ===============================================
+trim0..5   Metal3     left    y = 8.7 to 12.7 um, 0.8 um pitch
+in         Metal4     top     x = 295.1 um
+vctrl      Metal4     top     x = 297.1 um
+out        Metal4     top     x = 755.8 um
+vss        Metal1     ring    2 um wide around the macro
+vdd        Metal2     ring    over the vss ring
+=========  =========  ======  ===============================================
+
+The macro is 947.56 x 216.44 um (205090 um2, ``divimo.area_um2`` of
+``signoff run signoff/macro.toml``). That configuration runs DRC, LVS against
+``circuits/divimo.spice``, the capacitance extraction, signoff's lef check,
+the layout rules (15.45 um tie distance, 0.06 um wide-line margin) and the
+function testbench on the whole extraction at the three corners.
+
+.. image:: divimo_macro.png
 
 Corner crossings
 ----------------

@@ -6,9 +6,10 @@ through it later, and the first cut and the plan for mismatch, layout and
 the model were reviewed after that. Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 Each figure names its run and says whether it comes from the schematic or
-from the extracted core and bias. "CI run" means ``signoff run
-signoff/divimo.toml`` in ``.ci/run``, with the core and the bias extracted and
-the trim DAC as schematic.
+from extracted layouts. "CI run" means ``signoff run signoff/divimo.toml`` in
+``.ci/run``. Rows up to L7 quote the CI run of their time, with the core and
+the bias extracted and the trim DAC as schematic. Rows D1 to D7 quote the CI
+run with the core, the bias and the trim DAC extracted.
 
 First review
 ------------
@@ -299,3 +300,93 @@ Review of the mismatch, layout and model plan
      - rebuilt check of ``signoff/divimo.toml``: ``make datasheet-check`` in
        ``.ci/run`` regenerates ``doc/datasheet.rst`` into ``build/datasheet``
        and signoff compares the two.
+
+Review of the macro and closed-loop plan
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A loop amplifier that delivers 2 nA slews the follower gates over
+       3 to 27 ms after power-up, and the battery's feed and return copies
+       differ by more than it can absorb.
+     - serious
+     - Open. It concerns the closed-loop version, which is not built yet
+       (``closed_loop`` in ``signoff/pending``).
+     - none yet.
+   * - D2
+     - The function testbench reads the closed loop 0.9 ms after each edge,
+       before it settles.
+     - serious
+     - Open for the closed-loop version, which is not built yet. The open
+       loop settles with the double layer over the input resistance (about
+       0.1 ms), so its readings 0.9 ms after each edge are settled; the
+       longer steps and the settling row come with the closed loop.
+     - none yet.
+   * - D3
+     - With the trim DAC drawn, the model bench read two DAC units by their
+       schematic names, which a flat extraction does not have, and
+       model_agreement would fail at every corner.
+     - serious
+     - The model bench flattens the simulated ``trim_dac`` and takes the
+       first device of the unit's kind and size (within 1 %) whose drain or
+       source, gate, other terminal and bulk sit on the top bit's nets
+       (``src4``, ``dacref``, ``vdd``; ``snk4``, ``ngate``, ``vss``), in
+       the schematic and in the extraction alike. model_agreement is met at
+       0.0054, 0.0056 and 0.0079 dB with the DAC extracted.
+     - locked row model_agreement (CI run, all three cells extracted); unit
+       tests on the schematic, on a flat extraction with a swapped drain and
+       a 1 % narrow decoy, and on a netlist without the sink unit, which must
+       fail.
+   * - D4
+     - A crossover set against the bench electrode leaves 24 to 45 degrees
+       of phase margin on electrodes of 5 to 20 nF.
+     - serious
+     - Open. It concerns the closed-loop version, which is not built yet.
+     - none yet.
+   * - D5
+     - Every testbench included ``circuits/divimo.spice``, so a
+       configuration whose extraction defines ``divimo`` again met a second
+       definition, and a closed-loop configuration could not supply its own
+       top cell.
+     - moderate
+     - No testbench includes a top-level file. Every testbench is a command
+       that writes its deck from the netlist of the configuration, which
+       lists the top cell with the leaves, and adds one instance of the top
+       cell (``--top CELL`` names another). ``signoff/divimo.toml`` gives the
+       schematic top level over the extracted leaves and
+       ``signoff/macro.toml`` the extraction of the drawn macro. Every
+       command fails its run on a second definition, and a testbench body
+       that includes anything but the fixture is refused.
+     - the function row of ``signoff/macro.toml`` on the extracted macro at
+       the three corners and every row of ``signoff/divimo.toml`` (CI run);
+       unit tests of the single-definition check, of the testbench body and
+       of the top option.
+   * - D6
+     - The stability testbench's break point between ``in`` and the
+       amplifier's inverting gate vanishes in a flat extraction of the loop
+       core.
+     - moderate
+     - Open. It concerns the closed-loop version, which is not built yet.
+     - none yet.
+   * - D7
+     - Without its estimated wire loads, ``circuits/divimo.spice`` would leave
+       the schematic top level unloaded in every row of
+       ``signoff/divimo.toml``.
+     - minor
+     - The loads (``nbias`` 30 fF, ``dacref`` 20 fF) are in
+       ``circuits/divimo_loaded.spice``, the simulated top of
+       ``signoff/divimo.toml`` only, and ``circuits/divimo.spice`` stays free
+       of ideal elements for the macro's LVS. A unit test holds the two
+       files to the same instances and allows only ``cw_`` loads beside
+       them.
+     - every row of ``signoff/divimo.toml`` (CI run); LVS of
+       ``signoff/macro.toml``.
+

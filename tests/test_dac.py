@@ -124,3 +124,40 @@ def test_trim_search_ties():
 
     outputs[CODE == 3] = -2e-12
     assert trim_search(outputs) == 3
+
+
+@pytest.mark.parametrize("bend", [0.0, 60e-12, -60e-12], ids=["straight", "bowed up", "bowed down"])
+@pytest.mark.parametrize("offset", [-200e-12, -37e-12, 0.0, 12e-12, 290e-12, 400e-12])
+def test_window_search_finds_the_code_of_the_full_sweep(monkeypatch, offset, bend):
+    from divimo import trim
+
+    # a bow of 60 pA at mid-scale moves the straight-line estimate by up to 6 codes
+    outputs = staircase(offset=offset) + bend * (1 - (CODE / 31.0) ** 2)
+    read = []
+
+    def sweep(path, name, header, top, codes):
+        read.extend(codes)
+        return outputs[np.asarray(codes) + 31]
+
+    monkeypatch.setattr(trim, "sweep", sweep)
+    code, low, high = trim.search("", "", "divimo")
+    assert code == trim_search(outputs)
+    assert (low, high) == (outputs[0], outputs[-1])
+    assert len(read) < 30
+
+
+def test_window_helpers():
+    from divimo.dac import at_edge, estimate_code, window
+    assert estimate_code(-310e-12, -40e-12, 310e-12) == 4
+    assert estimate_code(-310e-12, 40e-12, 310e-12) == -4
+    assert estimate_code(-310e-12, -900e-12, 310e-12) == 31
+    with pytest.raises(MeasurementError, match="does not rise"):
+        estimate_code(310e-12, 0.0, -310e-12)
+    assert window(30) == (27, 28, 29, 30, 31)
+    assert window(-31) == (-31, -30, -29, -28)
+    assert at_edge(27, window(30)) and not at_edge(31, window(30)) and not at_edge(-31, window(-31))
+    assert trim_search([3e-12, -1e-12, 1e-12], (4, 5, 6)) == 5
+    with pytest.raises(MeasurementError):
+        trim_search([1e-12, 2e-12], (4, 5, 6))
+    with pytest.raises(MeasurementError):
+        trim_search([1e-12, 2e-12], (31, 32))

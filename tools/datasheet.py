@@ -29,7 +29,10 @@ FIXTURE = "benches/fixture.spice"
 RECOVERY_DECK = "benches/recovery.sp"
 DAC_MISMATCH = "runs/dac_mismatch.txt"
 BREAKDOWN = "runs/mismatch_breakdown.txt"
-LAYOUTS = ("core", "bias")
+LAYOUTS = ("core", "bias", "trim_dac")
+MACRO = "divimo"
+MACRO_CONFIG = "signoff/macro.toml"
+MACRO_PICTURE = "divimo_macro.png"
 TEMPLATE = os.path.join(ROOT, "tools", "datasheet.rst.in")
 
 TYPICAL = "typical"
@@ -68,6 +71,7 @@ FIGURES = [
     ("Bias unit current", "linearity", "ibias_na", "nA"),
     ("Untrimmed input offset", "dac", "offset_untrimmed_na", "nA"),
     ("DAC span, input-referred", "dac", "span_na", "nA"),
+    ("DAC LSB, input-referred, least-squares slope over the codes", "dac", "lsb_na", "nA"),
     ("Supply power, zero input, after start-up, every corner", "startup", "power_uw", "uW"),
     ("Output noise, {noise}", "model", "noise_output_pa_rms", "pA rms"),
     ("Input-referred noise, {noise}", "model", "noise_input_pa_rms", "pA rms"),
@@ -88,7 +92,7 @@ MODEL_ROWS = [
     ("Offset term, class A source", "nA", "model_offset_class_a_na", None),
     ("Offset term, secout sink", "nA", "model_offset_secout_sink_na", None),
     ("Offset term, quiescent level current", "nA", "model_offset_pair_quiescent_na", None),
-    ("DAC LSB (transistors: span / 62)", "nA", "model_dac_lsb_na", "lsb"),
+    ("DAC LSB", "nA", "model_dac_lsb_na", ("dac", "lsb_na")),
     ("DAC span", "nA", "model_dac_span_na", ("dac", "span_na")),
     ("Largest DAC step", "nA", "model_dac_step_max_na", ("dac", "step_max_na")),
 ]
@@ -260,6 +264,19 @@ def load_record(root):
     if len(verdicts) != 1:
         fail(f"{name}: expected one verdict line, found {len(verdicts)}")
     return Record(values, units, netlists, figures, areas, verdicts[0])
+
+
+def read_macro(root):
+    """The macro's pins as {pin: (layer, edge)} and its size in um, from the record of its LEF."""
+    name = f"{RECORD}/pins.csv"
+    pins = {}
+    for entry in read_csv(root, name, ("pin", "direction", "use", "layer", "edge", "x_um", "y_um")):
+        pins[entry["pin"]] = (entry["layer"], entry["edge"])
+    name = f"{RECORD}/macro.csv"
+    sizes = read_csv(root, name, ("width_um", "height_um"))
+    if len(sizes) != 1:
+        fail(f"{name} must hold one size")
+    return pins, (parse_number(sizes[0]["width_um"], name), parse_number(sizes[0]["height_um"], name))
 
 
 def figure_runs(record, bench, figure):
@@ -901,10 +918,6 @@ def figure_entries(config, record, tag, words):
         except DatasheetError as error:
             fail(f"{bench}.{figure}: {error}")
         entries.append(Entry(label.format(**words), f"``{bench}.{figure}``", summary, unit, "", tag, RECORD_RUN))
-        if figure == "span_na":
-            lsb = {run: value / (CODES.size - 1) for run, value in figure_runs(record, bench, figure).items()}
-            entries.append(Entry("DAC LSB, mean step", f"``{bench}.{figure}`` / {CODES.size - 1}",
-                                 runs_summary(lsb), unit, "", tag, RECORD_RUN))
     return entries
 
 
@@ -923,13 +936,56 @@ def mismatch_entries(mismatch):
 
 def area_entries(record, tag):
     entries = []
-    for cell in LAYOUTS:
+    for cell, config in [(cell, cell) for cell in LAYOUTS] + [(MACRO, "macro")]:
         if cell not in record.areas:
             fail(f"{RECORD}/areas.csv has no area of {cell}")
         area = record.areas[cell]
-        entries.append(Entry(f"Area, {cell}", f"``{cell}.area_um2``", Summary(area, area, area, 1), "um2", "",
-                             tag, f"signoff run signoff/{cell}.toml, record"))
+        label = "Area, macro" if cell == MACRO else f"Area, {cell}"
+        entries.append(Entry(label, f"``{cell}.area_um2``", Summary(area, area, area, 1), "um2", "",
+                             tag, f"signoff run signoff/{config}.toml, record"))
     return entries
+
+
+def macro_entries(root):
+    """The rows of the macro's own configuration, on its whole extraction."""
+    with open(path_of(root, MACRO_CONFIG), "rb") as handle:
+        try:
+            rows = {spec["name"]: spec for spec in tomllib.load(handle).get("spec", [])}
+        except tomllib.TOMLDecodeError as error:
+            fail(f"{MACRO_CONFIG}: {error}")
+    values, units, _ = read_values(root, f"{RECORD}/values_macro.csv")
+    entries = []
+    for name, spec in rows.items():
+        if not spec["figure"].startswith("function."):
+            continue
+        if name not in values:
+            fail(f"{RECORD}/values_macro.csv has no value of row {name}")
+        entries.append(Entry(spec["about"], f"``{name}`` (macro)", row_summary(values[name], {}), spec.get("unit", ""),
+                             limit_text(spec), "extracted", "signoff run signoff/macro.toml, record"))
+    if not entries:
+        fail(f"{MACRO_CONFIG} has no row on the function testbench")
+    return entries
+
+
+def macro_values(record, size):
+    width, height = size
+    return {
+        "macro_width": number(width, 5),
+        "macro_height": number(height, 5),
+        "macro_area": f"{record.areas[MACRO]:.0f}",
+        "cells_area": f"{sum(record.areas[cell] for cell in LAYOUTS):.0f}",
+    }
+
+
+def powerup_values(config, record):
+    """Worst power-up charge and ready time over the corners, with the ramp of the function testbench."""
+    values = {}
+    for row, key in (("powerup_charge", "powerup_charge_pc"), ("powerup_ready", "powerup_ready_us")):
+        spec_row(config, row)
+        if row not in record.values:
+            fail(f"{RECORD}/values.csv has no value of row {row}")
+        values[key] = number(max(value for _, value in record.values[row]), 3)
+    return values
 
 
 def spec_row(config, name):
@@ -941,7 +997,7 @@ def spec_row(config, name):
 
 # values of the template
 
-def condition_values(config, pins):
+def condition_values(config, pins, macro_pins):
     corners = config["corners"]
     typical = corner(config, TYPICAL)
     supplies = [float(entry["vdd"]) for entry in corners]
@@ -951,7 +1007,7 @@ def condition_values(config, pins):
     if not vctrl:
         fail("no row of the limits file sets vctrl_error")
     return {
-        "pin_rows": table_rows([[f"``{pin}``", *PINS[pin]] for pin in pins]),
+        "pin_rows": table_rows([[f"``{pin}``", PINS[pin][0], *macro_pins[pin], PINS[pin][1]] for pin in pins]),
         "supply_low": f"{min(supplies):.1f}",
         "supply_high": f"{max(supplies):.1f}",
         "supply_typical": f"{float(typical['vdd']):.1f}",
@@ -1016,8 +1072,6 @@ def model_values(config, record, breakdown):
             row.append(number(figure_at(record, "model", figure, name)))
             if reference is None:
                 row.append(DASH)
-            elif reference == "lsb":
-                row.append(number(figure_at(record, "dac", "span_na", name) / (CODES.size - 1)))
             else:
                 row.append(number(figure_at(record, *reference, name)))
         rows.append(row)
@@ -1063,6 +1117,9 @@ def generate(root, output, template_path=TEMPLATE):
     record = load_record(root)
     tag = "extracted"
     pins = read_pins(root)
+    macro_pins, macro_size = read_macro(root)
+    if sorted(macro_pins) != sorted(pins):
+        fail(f"{RECORD}/pins.csv lists {sorted(macro_pins)}, the top level has {sorted(pins)}")
     nodeset = read_nodeset(root)
     stimulus = read_recovery_stimulus(root)
     mismatch = read_dac_mismatch(root)
@@ -1077,6 +1134,7 @@ def generate(root, output, template_path=TEMPLATE):
         fail(f"{CONFIG} draws {sorted(config['drawn'])}, the datasheet shows the layouts of {list(LAYOUTS)}")
     for cell in LAYOUTS:
         path_of(root, f"doc/{cell}_layout.png")
+    path_of(root, f"doc/{MACRO_PICTURE}")
     offset_limits = [(name, float(spec_row(config, name)["max"]))
                      for name in ("offset_trimmed_mismatch", "offset_over_temperature_mismatch")]
 
@@ -1091,10 +1149,11 @@ def generate(root, output, template_path=TEMPLATE):
     entries = row_entries(config, record, tag)
     entries += figure_entries(config, record, tag, words)
     entries += mismatch_entries(mismatch)
+    entries += macro_entries(root)
     entries += area_entries(record, tag)
 
     values = merge(
-        condition_values(config, pins),
+        condition_values(config, pins, macro_pins),
         netlist_values(template, config, record),
         {"characteristic_rows": table_rows([entry.row() for entry in entries])},
         noise_values(template, record, band, ranking),
@@ -1102,6 +1161,8 @@ def generate(root, output, template_path=TEMPLATE):
         {"sample_count": str(len(samples))},
         model_values(config, record, breakdown),
         layout_values(template, config),
+        macro_values(record, macro_size),
+        powerup_values(config, record),
         {"nodeset": nodeset},
     )
     lines = render(template, values)
@@ -1116,7 +1177,7 @@ def generate(root, output, template_path=TEMPLATE):
         "datasheet_model.png": (plot_model, modelled),
     }
     shown = [line[len(".. image:: "):] for line in lines if line.startswith(".. image:: ")]
-    known = list(plots) + [f"{cell}_layout.png" for cell in LAYOUTS]
+    known = list(plots) + [f"{cell}_layout.png" for cell in LAYOUTS] + [MACRO_PICTURE]
     strange, hidden = sorted(set(shown) - set(known)), sorted(set(known) - set(shown))
     if strange or hidden:
         fail(f"{template.label} shows images {strange} that are neither plotted nor drawn, "
