@@ -381,7 +381,8 @@ Review of the macro and closed-loop plan
        the schematic top level unloaded in every row of
        ``signoff/divimo.toml``.
      - minor
-     - The loads (``nbias`` 30 fF, ``dacref`` 20 fF) are in
+     - The loads (``nbias`` 16 fF, ``dacref`` 50 fF, the top-level wires of
+       the extracted macro) are in
        ``circuits/divimo_loaded.spice``, the simulated top of
        ``signoff/divimo.toml`` only, and ``circuits/divimo.spice`` stays free
        of ideal elements for the macro's LVS. A unit test holds the two

@@ -6,7 +6,8 @@ sign, by 30 (29.54 dB), so that a dual-slope readout that senses 500 pA to
 25 nA can measure them. It is the open-loop attenuator on an unbalanced
 differential pair with one side in triode, biased by a beta multiplier on
 rppd, with a 6-bit sign-magnitude trim DAC at the input. It runs from 3.0 to
-3.6 V and 0 to 70 C.
+3.6 V and 0 to 70 C, and it is delivered as one drawn macro, `divimo`, with a
+LEF abstract for place and route.
 
 ```
             vdd ───────────────────────────────────────────────────────
@@ -36,86 +37,111 @@ design are in [doc/design_notes.rst](doc/design_notes.rst).
 Every figure below comes from `signoff run signoff/divimo.toml` (typical,
 slow_cold and fast_hot corners, 30 fixed-seed mismatch samples at typical),
 recorded in `runs/record` by `make record`; `.ci/run` repeats it in a clean
-clone. The core and the bias were simulated from their extracted layouts
-(capacitance only) and the trim DAC from its schematic, which is why signoff
-marks the rows "on the schematic". The worst value over the corners, the
-`vctrl` points, the temperatures and the samples is shown. The verdict of
-that run is `SIGNOFF PASS`, and both planted circuit faults (the cut
-start-up kick and the level device in two units) were caught. The rows from
-the DAC span drift down are the project's own. Every figure, with its minimum, typical and
-maximum and its source, is in the datasheet,
-[doc/datasheet.rst](doc/datasheet.rst).
+clone. The core, the bias and the trim DAC were simulated from their
+extracted layouts (capacitance only) under the schematic top level with its
+estimated wire loads. The worst value over the corners, the `vctrl` points,
+the temperatures and the samples is shown. The verdict of that run is
+`SIGNOFF PASS`, and both planted circuit faults (the cut start-up kick and the
+level device in two units) were caught. The rows from the DAC span drift down
+are the project's own. Every figure, with its minimum, typical and maximum
+and its source, is in the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | Attenuation, 0 to +300 nA, vctrl nominal and +-10 mV | at least 28, at most 31 | 29.549 | dB | fast_hot vctrl_error=0.01 | met |
 | Attenuation, 0 to -300 nA, vctrl nominal and +-10 mV | at least 28, at most 31 | 29.525 | dB | fast_hot vctrl_error=0.01 | met |
 | Nonlinearity of full-scale output, 0 to +300 nA | at most 3 | 0.031243 | % | slow_cold | met |
-| Nonlinearity of full-scale output, 0 to -300 nA | at most 3 | 0.057265 | % | slow_cold | met |
+| Nonlinearity of full-scale output, 0 to -300 nA | at most 3 | 0.057266 | % | slow_cold | met |
 | Source and sink attenuation difference | at most 1.5 | 0.043701 | dB | slow_cold | met |
-| Nonlinearity, source direction, typical (stretch) | at most 1 | 0.024918 | % | typical | met (stretch) |
+| Nonlinearity, source direction, typical (stretch) | at most 1 | 0.024919 | % | typical | met (stretch) |
 | Nonlinearity, sink direction, typical (stretch) | at most 1 | 0.041451 | % | typical | met (stretch) |
 | Output offset magnitude after trim, at 27 C | at most 50 | 17.716 | pA | typical temp=27 | met |
 | Output offset magnitude at 0 and 70 C with the 27 C code | at most 150 | 42.629 | pA | typical temp=0 | met |
 | Output offset magnitude at 0 and 70 C with the 27 C code (stretch) | at most 50 | 42.629 | pA | typical temp=0 | met (stretch) |
 | Least output magnitude for +-25 nA input with the 27 C code, at 0, 27 and 70 C | at least 500 | 792.66 | pA | typical temp=0 | met |
-| Output offset magnitude after trim at 27 C, every mismatch sample | at most 50 | 20.818 | pA | typical temp=27 sample 7 | met |
-| Output offset magnitude at 0 and 70 C with the 27 C code, every mismatch sample | at most 150 | 61.481 | pA | typical temp=70 sample 18 | met |
-| Output offset magnitude at 0 and 70 C with the 27 C code, every mismatch sample (stretch) | at most 50 | 61.481 | pA | typical temp=70 sample 18 | missed (stretch) |
-| Least output magnitude for +-25 nA input with the 27 C code, at 0, 27 and 70 C, every mismatch sample | at least 500 | 771.87 | pA | typical temp=70 sample 18 | met |
+| Output offset magnitude after trim at 27 C, every mismatch sample | at most 50 | 22.525 | pA | typical temp=27 sample 19 | met |
+| Output offset magnitude at 0 and 70 C with the 27 C code, every mismatch sample | at most 150 | 56.19 | pA | typical temp=70 sample 30 | met |
+| Output offset magnitude at 0 and 70 C with the 27 C code, every mismatch sample (stretch) | at most 50 | 56.19 | pA | typical temp=70 sample 30 | missed (stretch) |
+| Least output magnitude for +-25 nA input with the 27 C code, at 0, 27 and 70 C, every mismatch sample | at least 500 | 777.33 | pA | typical temp=70 sample 28 | met |
 | DAC monotonic in every mismatch sample (1 = yes) | at least 1 | 1 |  | typical sample 1 | met |
-| DAC range beyond the untrimmed output offset, every mismatch sample | at least 0 | 721.47 | pA | typical sample 5 | met |
-| Largest input-referred DAC step | at most 2 | 1.4687 | nA | fast_hot | met |
-| Largest input-referred DAC step, every mismatch sample | at most 2 | 1.5871 | nA | typical sample 17 | met |
+| DAC range beyond the untrimmed output offset, every mismatch sample | at least 0 | 919.36 | pA | typical sample 18 | met |
+| Largest input-referred DAC step | at most 2 | 1.4632 | nA | fast_hot | met |
+| Largest input-referred DAC step, every mismatch sample | at most 2 | 1.5562 | nA | typical sample 19 | met |
 | Supply power, zero input, after start-up | at most 70 | 15.093 | uW | typical | met |
 | Reference current after a 1 us and a 1 ms supply ramp, over the current reached from a start in the on state | at least 0.95, at most 1.05 | 1 |  | typical supply_ramp_us=1 | met |
-| Reference settled within 2 % after the supply ramp ends | at most 100 | 14.561 | us | slow_cold supply_ramp_us=1 | met |
+| Reference settled within 2 % after the supply ramp ends | at most 100 | 14.373 | us | slow_cold supply_ramp_us=1 | met |
 | Whole circuit, attenuation error from 29.54 dB, typical | at most 1.5 | 0.031086 | dB | typical | met |
-| Whole circuit, attenuation error from 29.54 dB, every corner | at most 1.5 | 0.040496 | dB | slow_cold | met |
-| Model against transistors, attenuation in each direction | at most 0.3 | 0.0078975 | dB | fast_hot | met |
-| DAC span at 0 and 70 C against its 27 C value | at most 10 | 0.76557 | % | fast_hot | met |
-| Output offset after trim at 27 C, vctrl 10 mV off nominal | at most 50 | 18.965 | pA | typical temp=27 vctrl_error=-0.01 | met |
+| Whole circuit, attenuation error from 29.54 dB, every corner | at most 1.5 | 0.040495 | dB | slow_cold | met |
+| Model against transistors, attenuation in each direction | at most 0.3 | 0.0078974 | dB | fast_hot | met |
+| DAC span at 0 and 70 C against its 27 C value | at most 10 | 0.75302 | % | slow_cold | met |
+| Output offset after trim at 27 C, vctrl 10 mV off nominal | at most 50 | 18.964 | pA | typical temp=27 vctrl_error=-0.01 | met |
 | Least output magnitude for +-25 nA input, vctrl 10 mV off nominal, at 0, 27 and 70 C | at least 500 | 791.37 | pA | typical temp=0 vctrl_error=-0.01 | met |
-| DAC range beyond the untrimmed output offset, vctrl 10 mV off nominal, every mismatch sample | at least 0 | 720.32 | pA | typical vctrl_error=0.01 sample 5 | met |
-| Sigma of the untrimmed input offset over the mismatch samples | at most 8 | 6.6666 | nA | typical, sigma of 30 samples | met |
-| Time to within 1 % after a +3 uA input overload of 2 ms, at +100 nA | at most 3000 | 1807.3 | us | slow_cold | met |
-| Time to within 1 % after a -3 uA input overload of 2 ms, at -100 nA | at most 3000 | 730.03 | us | slow_cold | met |
-| Time to within 1 % after a 20 us supply dip to 2.5 V, at +100 nA | at most 1000 | 578.76 | us | slow_cold | met |
+| DAC range beyond the untrimmed output offset, vctrl 10 mV off nominal, every mismatch sample | at least 0 | 918.12 | pA | typical vctrl_error=0.01 sample 18 | met |
+| Sigma of the untrimmed input offset over the mismatch samples | at most 8 | 6.1234 | nA | typical, sigma of 30 samples | met |
+| Time to within 1 % after a +3 uA input overload of 2 ms, at +100 nA | at most 3000 | 1807.4 | us | slow_cold | met |
+| Time to within 1 % after a -3 uA input overload of 2 ms, at -100 nA | at most 3000 | 730.07 | us | slow_cold | met |
+| Time to within 1 % after a 20 us supply dip to 2.5 V, at +100 nA | at most 1000 | 578.79 | us | slow_cold | met |
+| Charge at out in the first 0.5 ms after a 10 us supply ramp, zero input | at most 30 | 19.779 | pC | fast_hot | met |
+| Time after the supply ramp until less than 1 pC of the power-up transient remains | at most 600 | 317.43 | us | slow_cold | met |
 
 The model bench of the same run builds the Python model (`divimo/model.py`)
-from block testbenches of the schematic sub-blocks, with the extracted bias,
-at each corner and runs the whole circuit's sweep on the extracted core: the model's attenuation agrees within
-0.008 dB in both directions at every corner. Its offset sigma (model) is 6.62 nA
-at typical, and the output noise (model integration of the extracted
-circuit's `.noise` density) is 2.30 pA rms over 0.1 to 25 Hz (69 pA
-referred to the input), mostly flicker noise of the input copy `xp2`, the
-class A reference `xmn` and the transconductor `xmt`.
+from block testbenches of the schematic sub-blocks, with the extracted bias
+and trim DAC around them, at each corner and runs the whole circuit's sweep
+on the extracted cells: the model's attenuation agrees within 0.008 dB in
+both directions at every corner. Its offset sigma (model) is 6.62 nA at
+typical, and the output noise (model integration of the extracted circuit's
+`.noise` density) is 2.30 pA rms over 0.1 to 25 Hz (69 pA referred to the
+input), mostly flicker noise of the input copy `xp2`, the class A reference
+`xmn` and the transconductor `xmt`.
 
-The untrimmed input offset has a sigma of 6.65 nA over 300 mismatch samples
-and lies between -23.1 and +17.9 nA; the DAC covers every sample, with at
-least 551 pA to spare at the output, and its worst step is 1.62 nA
-(`make dac-mismatch`, `runs/dac_mismatch.txt`, core and bias extracted).
-The 30 samples of CI give 6.67 nA. The least DAC half-span is 35.3 nA at
-slow_cold, 38.2 nA at typical and 42.7 nA at fast_hot (the nominal span of
-each corner in the CI run, less the 5.3 % that mismatch took from the least
-of the 300 spans at typical), and the systematic offset there is -0.34,
--0.76 and +0.34 nA, so four sigma fits at every corner with at least 8 nA to
-spare. The stretch row
-for the offset over temperature on the mismatch samples is missed: 5 of the
-60 values lie above 50 pA, the worst at 61.5 pA.
+After power-up the electrode's double layer charges to the level of `in`
+through the input, and the attenuator passes that charge to `out` divided by
+30: 16 to 20 pC in the first 0.5 ms after a 10 us supply ramp with the
+testbench electrode (1 nF). A readout that starts integrating 320 us after
+the ramp or later sees less than 1 pC of it (project rows `powerup_charge` and
+`powerup_ready`, every corner). The datasheet gives the rule for other
+electrodes.
+
+MISMATCH_PARAGRAPH
 
 | Cell | Size | Area | Largest tie distance | Least wide-line margin |
 |---|---|---|---|---|
 | core | 549.9 x 208.4 um | 114623 um2 | 13.7 um | 0.06 um |
 | bias | 90.6 x 205.1 um | 18575 um2 | 11.8 um | 0.13 um |
+| trim_dac | 286.1 x 189.6 um | 54241 um2 | 15.45 um | 0.06 um |
+| divimo (macro) | 947.6 x 216.4 um | 205090 um2 | 15.45 um | 0.06 um |
 
-Both cells are DRC and LVS clean (`signoff run signoff/core.toml` and
-`signoff run signoff/bias.toml`, both `SIGNOFF PASS`), and each catches its
-planted layout fault. The trim DAC is not drawn.
+Every cell and the macro are DRC and LVS clean (`signoff run` on
+`signoff/core.toml`, `bias.toml`, `trim_dac.toml` and `macro.toml`, each
+`SIGNOFF PASS`), and each cell catches its planted layout fault (a short tie
+strip in the core, a mirror drain on the wrong net in the bias, and a unit
+of the 16-unit group wired into the 8-unit group in the DAC). The macro
+configuration also runs the function testbench on the whole extracted macro
+at the three corners, with the top-level wires: the attenuation error is
+at most 0.040 dB and the power-up rows hold as above.
+
+The macro places the DAC, the core and the bias in one row. The trim pins
+enter on the left edge, `in`, `vctrl` and `out` leave on the top edge, and the
+supplies are rings around the macro. The LEF abstract
+(`build/lef/divimo.lef`) and the GDS are built by `make
+build/gds/divimo.gds`, never committed.
+
+| Pin | Direction | Layer | Edge | Position |
+|---|---|---|---|---|
+| trim0 .. trim5 | input | Metal3 | left | y = 8.7 to 12.7 um, 0.8 um pitch |
+| in | input | Metal4 | top | x = 295.1 um |
+| vctrl | input | Metal4 | top | x = 297.1 um |
+| out | output | Metal4 | top | x = 755.8 um |
+| vss | supply | Metal1 | ring | 2 um wide around the macro |
+| vdd | supply | Metal2 | ring | over the vss ring |
+
+![macro outline and pins](doc/divimo_macro.png)
 
 ![core layout](doc/core_layout.png)
 
 ![bias layout](doc/bias_layout.png)
+
+![trim DAC layout](doc/trim_dac_layout.png)
 
 Figures recorded outside CI: the block testbenches work at all twelve corner
 crossings (`make crossings`, `runs/crossings.txt`, schematic), and the trim
@@ -130,8 +156,8 @@ matplotlib, pytest and klayout, and `signoff`, the sign-off tool that judges
 every figure. Only `SIGNOFF PASS` from `signoff` is signed off. Any other
 verdict, `SIGNOFF OPEN` included, is not.
 
-Build the layouts of the core and the bias, then run the function testbench
-at typical:
+Build the layouts of the three cells and the macro, then run the function
+testbench at typical:
 
 ```
 make gds
@@ -148,12 +174,13 @@ python3 -m pytest -q tests
 |---|---|
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
 | `make sim BENCH=trim CORNER=fast_hot` | one testbench at one corner |
-| `make pictures` | the layout pictures in `doc/` |
+| `make pictures` | the layout pictures of the cells in `doc/` |
+| `make macro-picture` | the macro's outline with its pins (`doc/divimo_macro.png`) |
 | `make crossings` | the block testbenches at the corner crossings (`runs/crossings.txt`) |
 | `make trim-mismatch` | the trim testbench on the 30 mismatch samples (`runs/trim_mismatch.txt`) |
-| `make dac-mismatch` | the dac testbench on 300 mismatch samples (`runs/dac_mismatch.txt`) |
+| `make dac-mismatch` | the dac testbench on 300 mismatch samples (`runs/dac_mismatch.txt`); `SIM_JOBS="-j 4"` limits its cores |
 | `make mismatch-breakdown` | the untrimmed offset with mismatch on one device group at a time (`runs/mismatch_breakdown.txt`) |
-| `make record` | copies the figures, values and curves of the last `signoff run` into `runs/record` |
+| `make record` | copies the figures, values and curves of the last `signoff run` of every configuration, and the macro's pins, into `runs/record` |
 | `make datasheet` | `doc/datasheet.rst` and its plots from the committed records |
 | `make datasheet-check` | the same into `build/datasheet`, which signoff compares with `doc/datasheet.rst` |
 
@@ -168,5 +195,11 @@ acts on a clock or a reset during a run.
 ## Open items
 
 `signoff/pending` lists every row that is not met yet and every part that is
-not built yet. CI prints that list. It holds one row: the stretch row for
-the offset over temperature on the mismatch samples, missed at 61.5 pA.
+not built yet. CI prints that list. It holds two rows: the stretch row for
+the offset over temperature on the mismatch samples, missed at 56.2 pA, and
+the closed-loop version, which is not built yet. Its limits are copied into
+`signoff/closed_loop.limits.toml`, which no configuration includes yet.
+
+The testbench commands take the top cell from the configuration
+(`--top CELL` names another than `divimo`), so a later configuration of the
+closed-loop version can reuse every testbench as it is.
