@@ -232,6 +232,25 @@ Start-up reference copy dead with the kick cut
    the ``.nodeset`` of the fixture, and runs the ramp from 0 V on every node
    (``uic``).
 
+Simulation time of the drawn trim DAC
+   With the trim DAC simulated from its extraction, one code sweep of the
+   trim and dac testbenches took about 60 s against 6.5 s on the schematic,
+   and a whole ``signoff run signoff/divimo.toml`` took 39 minutes on five
+   cores. Newton failed at 23 of the 63 code steps and ngspice fell back to
+   dynamic gmin stepping. The extraction gives every device
+   ``pre_layout=0``, which changes the overlap terms of the kit's model, and
+   with it the minimum-size steering switches ``xswin`` and ``xswdump``
+   alone cause the failures (the same 23 steps with the schematic DAC and
+   ``pre_layout=0`` on the switches only). Longer or wider switches,
+   ``itl2``, ``gshunt``, KLU and a Gray-code sweep order did not remove them,
+   and the 126 dummy units of the arrays add about as much time again. The
+   trim command now reads codes -31, 0 and +31, puts a straight line through
+   them and searches a window of seven codes around its estimate, moving on
+   while the least output lies at an end of the window, which takes 13 code
+   points instead of 66 and finds the code of the full sweep (unit test with
+   bowed transfers). The dac testbench still sweeps every code, because
+   monotonicity and the largest step need them all.
+
 Fault run voided by a message
    The start-up post first wrote an error line when the ramped copy stayed
    dead. signoff voids a run whose post prints an error, so the planted
