@@ -10,6 +10,7 @@ from .errors import MeasurementError
 from .guard import check_alive
 from .recovery import mean_over_time, recovery
 from .report import print_figures
+from .resolve import merge_solved_again, solve_again
 from .spicedata import read_table
 from .transfer import STEP, direction, fit_line, transfer_figures
 
@@ -52,14 +53,16 @@ def dac(path):
     codes = read_table(os.path.join(path, "dac_codes.dat"), ["v-sweep", "iout", "ibias"], rows=len(CODES))
     if not np.allclose(codes["v-sweep"], CODES, atol=1e-6):
         raise MeasurementError("code sweep does not run -31..31")
+    iout, ibias, solved_again = merge_solved_again(path, "dac_codes", codes["v-sweep"], codes["iout"], codes["ibias"])
     sweep = read_table(os.path.join(path, "dac_slope.dat"), ["i-sweep", "iout", "ibias"], rows=25)
-    ibias_na = alive_bias(np.concatenate([codes["ibias"], sweep["ibias"]]))
+    ibias_na = alive_bias(np.concatenate([ibias, sweep["ibias"]]))
     transfer = transfer_figures(sweep["i-sweep"], sweep["iout"])
     slope = min(transfer["slope_source"], transfer["slope_sink"])
     check_alive("slope", slope, expected("slope"))
-    figures = dac_figures(codes["iout"], slope)
+    figures = dac_figures(iout, slope)
     check_alive("span_na", figures["span_na"], expected("span_na"))
     figures["ibias_na"] = ibias_na
+    figures["codes_solved_again"] = solved_again
     figures["offset_untrimmed_na"] = figures["offset_untrimmed_pa"] / 1e3 / slope
     return figures
 
@@ -202,6 +205,10 @@ def main(argv):
         top = top_cell(argv[2:])
         path, header = command_inputs()
         run_bench(path, argv[1], header, os.environ["SIGNOFF_NETLIST"], top)
+        if argv[1] == "dac":
+            codes = read_table(os.path.join(path, "dac_codes.dat"), ["v-sweep", "ibias"], rows=len(CODES))
+            solve_again(path, "dac_codes", header, os.environ["SIGNOFF_NETLIST"], top,
+                        codes["v-sweep"], codes["ibias"])
         print_figures(BENCHES[argv[1]](path))
     except (MeasurementError, KeyError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -11,6 +11,7 @@ from .deck import SUPPLY, command_inputs, dut, project_file, run_command, run_de
 from .errors import MeasurementError
 from .guard import check_alive
 from .report import print_figures
+from .resolve import merge_solved_again, solve_again
 from .spicedata import read_table
 
 SEARCH_TEMP = 27
@@ -60,8 +61,10 @@ def sweep(path, name, header, top, codes):
     table = read_table(os.path.join(path, f"{name}.dat"), ["v-sweep", "iout", "ibias"], rows=len(codes))
     if not np.allclose(table["v-sweep"], codes, atol=1e-6):
         raise MeasurementError(f"{name}: the code sweep does not run over {codes[0]}..{codes[-1]}")
-    alive_bias(table["ibias"])
-    return table["iout"]
+    solve_again(path, name, header, os.environ["SIGNOFF_NETLIST"], top, table["v-sweep"], table["ibias"])
+    iout, ibias, _ = merge_solved_again(path, name, table["v-sweep"], table["iout"], table["ibias"])
+    alive_bias(ibias)
+    return iout
 
 
 def search(path, header, top):

@@ -258,9 +258,9 @@ sink_reference     xmc, xpr, xpc, xnr                          0.13
 
 The DAC must hold four sigma of this offset, with the sigma from 300 samples,
 plus the systematic offset of each corner, inside its least half-span.
-``make dac-mismatch`` runs the 300 samples on the extracted core and bias and
-records them in ``runs/dac_mismatch.txt``: 6.65 nA sigma, and every sample
-covered. The least half-span is the nominal span of each corner, less the
+``make dac-mismatch`` runs the 300 samples on the extracted core, bias and
+trim DAC and records them in ``runs/dac_mismatch.txt``: 6.65 nA sigma, and
+every sample covered. The least half-span is the nominal span of each corner, less the
 5.3 % that mismatch took from the least of the 300 spans at typical.
 
 =========  =========  ==========  ==========  ===========
@@ -269,14 +269,14 @@ Corner     Span, nA   Least half  Systematic  Four sigma
 =========  =========  ==========  ==========  ===========
 typical    80.6       38.2        -0.76       27.4
 slow_cold  74.5       35.3        -0.34       26.9
-fast_hot   90.1       42.7        +0.34       26.9
+fast_hot   89.9       42.6        +0.34       26.9
 =========  =========  ==========  ==========  ===========
 
 The spans and systematic offsets are from the dac testbench in the CI run of
-``signoff run signoff/divimo.toml`` (core and bias extracted). The 30 CI
-seeds give 6.67 nA on the same netlist, so the project row dac_offset_sigma
-bounds their sigma at 8.0 nA, a little under the 8.7 nA that slow_cold
-allows.
+``signoff run signoff/divimo.toml`` (core, bias and trim DAC extracted). The
+30 CI seeds give 6.12 nA on the same netlist, 0.92 of the 300-sample sigma,
+so the project row dac_offset_sigma bounds their sigma at 8.0 nA, which
+stands for about the 8.7 nA that slow_cold allows over 300 samples.
 
 Model
 -----
@@ -373,7 +373,7 @@ sink_reference      0.004                        0.13
 
 The model's figures are from the model bench of the recorded CI run; the
 breakdown is ``runs/mismatch_breakdown.txt`` (schematic), and the 300-sample
-run of the extracted core and bias gives 6.65 nA in all. The model leaves
+run of the extracted core, bias and trim DAC gives 6.65 nA in all. The model leaves
 out the bias block's own mismatch, which scales every current alike.
 
 The noise is the ``.noise`` density of the whole circuit with the electrode

@@ -51,7 +51,8 @@ Untrimmed offset of 16.8 nA sigma
    path and class A source idle at 100 nA, the least that the plan allows.
    The same breakdown now gives 6.3 nA, with the pair (3.6 nA) the largest
    term (``runs/mismatch_breakdown.txt``), and 300 samples on the extracted
-   core and bias give 6.65 nA (``runs/dac_mismatch.txt``).
+   core and bias gave 6.65 nA, as they do with the trim DAC extracted too
+   (``runs/dac_mismatch.txt``).
 
 Split ratio and common centroid
    A 1:5 split with a 1:5 transconductor mirror gave 6.6 nA in the
@@ -250,6 +251,37 @@ Simulation time of the drawn trim DAC
    points instead of 66 and finds the code of the full sweep (unit test with
    bowed transfers). The dac testbench still sweeps every code, because
    monotonicity and the largest step need them all.
+
+Stray operating point in the code sweep
+   The first ``make dac-mismatch`` on the extracted core, bias and trim DAC
+   missed dac_monotonic and dac_step_mismatch in 1 of 300 samples. In
+   sample 200 the sweep gave -1.128 nA at code +6, between 0.287 nA at +5
+   and 0.372 nA at +7, which is a step of 45 nA at the input. Newton failed
+   at that point, and dynamic gmin stepping ended on a solution whose bias
+   probe read 270.3 nA against 256.5 nA at every other code. The same code
+   solved alone from the fixture's running state gives 0.329 nA at
+   256.5 nA, and so does an operating point given the stray solution's node
+   voltages as ``.nodeset``. A 2 nA kick into ``nbias`` for 20 us then
+   leaves it on the running state for 3 ms. The DAC is monotonic in that
+   sample, and the stray point belongs to the sweep, not to the circuit.
+   The dac testbench and the trim search now solve every code whose bias
+   probe lies more than 1 % from the median of its sweep again, by an
+   operating point of its own, and print how many (``codes_solved_again``).
+   A code that is still off when solved alone fails the run (unit tests
+   with a stray code, with its own solution missing or garbled, and with
+   one still off). The first run gave a sigma of 6.65 nA, an offset of
+   -16.4 to +18.0 nA and a cover margin of at least 726 pA, with 1 of 300
+   samples missed on the stray point. The run again with the repaired
+   testbench (``runs/dac_mismatch.txt``) gives the same sigma, offset and
+   margin, solves code +6 of sample 200 again and no other code, and
+   every sample passes, with the largest step 1.70 nA in sample 268.
+
+Record of a run that kept no figures
+   ``make record`` wrote the letters of a file name into
+   ``runs/record/figures.csv`` once drawn cells were recorded beside the
+   run, because the loop over the drawn cells reused the name of the figure
+   list. The datasheet generator refused the record. The name is now its
+   own, and a unit test records a small run with a drawn cell.
 
 Fault run voided by a message
    The start-up post first wrote an error line when the ramped copy stayed

@@ -8,8 +8,9 @@ severity, the fix or the reason for none, and the test or run that covers it.
 Each figure names its run and says whether it comes from the schematic or
 from extracted layouts. "CI run" means ``signoff run signoff/divimo.toml`` in
 ``.ci/run``. Rows up to L7 quote the CI run of their time, with the core and
-the bias extracted and the trim DAC as schematic. Rows D1 to D7 quote the CI
-run with the core, the bias and the trim DAC extracted.
+the bias extracted and the trim DAC as schematic, except where a row says
+that all three cells were extracted. Rows D1 to D7 quote the CI run with the
+core, the bias and the trim DAC extracted.
 
 First review
 ------------
@@ -39,8 +40,9 @@ First review
      - serious
      - LSB ``I_DREF / 77``, 1.30 to 1.31 nA with 100 nA of ``I_DREF``
        (``make crossings``, schematic), units of 144 um2 (NMOS) and 48 um2
-       (PMOS). Worst step 1.62 nA over 300 samples (``make dac-mismatch``)
-       and 1.47 nA without mismatch at fast_hot (CI run).
+       (PMOS). Worst step 1.70 nA over 300 samples (``make dac-mismatch``)
+       and 1.46 nA without mismatch at fast_hot (CI run), all three cells
+       extracted.
      - rows dac_step and dac_step_mismatch.
    * - R3
      - Small matching areas gave 18 to 24 nA of random input offset.
@@ -48,7 +50,7 @@ First review
      - The output-stage sinks mirror a strong-inversion sink reference, and
        the output devices are long and wide (see M1). The untrimmed offset
        is 6.65 nA sigma at the input over 300 samples, below the 8.4 nA of
-       the plan (``make dac-mismatch``, extracted core and bias).
+       the plan (``make dac-mismatch``, core, bias and trim DAC extracted).
      - row dac_covers_offset (30 samples), project row dac_offset_sigma,
        ``runs/dac_mismatch.txt``.
    * - R4
@@ -75,7 +77,7 @@ First review
      - serious
      - Every quiescent current is a mirror of the bias unit. ``vctrl`` moves
        the trimmed output offset by about 1.2 pA per 10 mV (trim testbench
-       at typical, ``runs/trim_mismatch.txt``, extracted core and bias).
+       at typical in the CI run, core, bias and trim DAC extracted).
      - attenuation rows at ``vctrl_error`` +-10 mV, offset_trimmed at every
        corner, project rows offset_trimmed_vctrl and main_figure_vctrl,
        ``make crossings`` at tt 3.0 V and 3.6 V.
@@ -103,10 +105,11 @@ First review
        trimmed with a large code drifts past 150 pA.
      - moderate
      - The DAC reference is temperature flat (``I_DREF`` within 1 % over 0
-       to 70 C). The DAC span moves by at most 0.77 % (CI run).
+       to 70 C). The DAC span moves by at most 0.75 % (CI run, all three
+       cells extracted).
      - project row dac_span_drift; locked row
-       offset_over_temperature_mismatch (worst 61.5 pA at 70 C over the 30
-       samples, CI run and ``runs/trim_mismatch.txt``).
+       offset_over_temperature_mismatch (worst 56.2 pA at 70 C over the 30
+       samples, CI run, all three cells extracted).
 
 Second review
 -------------
@@ -135,21 +138,22 @@ Second review
      - serious
      - ``vctrl`` drives gates only and every current is a mirror, so the
        trimmed offset moves by about 1.2 pA per 10 mV (trim testbench at
-       typical, extracted core and bias).
+       typical in the CI run, core, bias and trim DAC extracted).
      - project rows offset_trimmed_vctrl, main_figure_vctrl and
        dac_covers_offset_vctrl.
    * - S3
      - Rows required on the extracted core could be judged on the schematic
        core when both definitions of core are loaded.
      - moderate
-     - The testbenches and the trim command include ``circuits/divimo.spice``
-       only, and core and bias come from the configuration with their layout
-       keys, so every row of ``signoff/divimo.toml`` runs on their
-       extractions. Every post script and the trim command fail their run
-       when a subcircuit is defined twice.
+     - No testbench includes a circuit file (see D5): each writes its deck
+       from the netlist of the configuration, and core, bias and trim_dac
+       come from it with their layout keys, so every row of
+       ``signoff/divimo.toml`` runs on their extractions. Every testbench
+       command and the trim command fail their run when a subcircuit is
+       defined twice.
      - tests ``test_second_definition_through_nested_include_fails`` and
-       ``test_post_checks_the_run_folder``; the notes of ``signoff run
-       signoff/divimo.toml`` name the extracted cells.
+       ``test_bench_body_refuses_a_top_of_its_own``; the notes of ``signoff
+       run signoff/divimo.toml`` name the extracted cells.
 
 First-cut review
 ----------------
@@ -174,9 +178,12 @@ First-cut review
        errors cancel in the output, the output devices are longer and
        wider, and the bridging path and class A source idle at 100 nA. The
        DAC LSB rose 7.8 % with units of twice the area. Over 300 samples the
-       sigma is 6.65 nA, the offset lies from -23.1 to +17.9 nA, every die
-       is covered with at least 551 pA to spare at the output, and the
-       worst step is 1.62 nA (extracted core and bias).
+       sigma is 6.65 nA, the offset lies from -16.4 to +18.0 nA, every die
+       is covered with at least 726 pA to spare at the output, and the
+       worst step is 1.70 nA (core, bias and trim DAC extracted). The dac
+       testbench solved one code of one sample again on its own, after
+       the sweep had landed on a stray solution there (design notes, "Stray
+       operating point in the code sweep").
      - ``make dac-mismatch`` (``runs/dac_mismatch.txt``), ``make
        mismatch-breakdown`` (``runs/mismatch_breakdown.txt``), project row
        dac_offset_sigma, row dac_covers_offset.
@@ -285,11 +292,12 @@ Review of the mismatch, layout and model plan
      - 30 seeds read 0.79 of the 300-sample sigma on the first cut, so a
        30-sample bound could pass a design that fails over 300 samples.
      - moderate
-     - The ratio was measured again on the extracted core and bias: the 30
-       seeds give 6.67 nA against 6.65 nA over 300. The project row bounds
-       the 30-sample sigma at 8.0 nA, under the 8.7 nA that the least DAC
-       half-span (35.3 nA at slow_cold) allows for four sigma beside the
-       systematic offset.
+     - The ratio was measured again with the core, the bias and the trim DAC
+       extracted: the 30 seeds give 6.12 nA (CI run) against 6.65 nA over
+       300, a ratio of 0.92. The project row bounds the 30-sample sigma at
+       8.0 nA, which stands for about 8.7 nA over 300 samples, the most
+       that the least DAC half-span (35.3 nA at slow_cold) allows for four
+       sigma beside the systematic offset.
      - project row dac_offset_sigma, ``make dac-mismatch``.
    * - L7
      - The datasheet's input under ``build/`` is emptied by every run.

@@ -227,3 +227,46 @@ def test_trim_temperature_line():
     assert ".temp 70" not in trim.at_temperature(header, 27)
     with pytest.raises(MeasurementError):
         trim.at_temperature(".param vdd=3.3\n", 27)
+
+
+def stray_code_sweep(tmp_path):
+    """A sweep of 1.2 nA steps in which code 6 landed on a bias 5 % high with its output far off."""
+    codes = np.arange(-31, 32)
+    iout = (codes * 1.2e-9 + 3e-9) / 30
+    ibias = np.full(63, 250e-9)
+    iout[37], ibias[37] = -1.1e-9, 262.5e-9
+    write_table(tmp_path / "dac_codes.dat", ["v-sweep", "iout", "ibias"], [codes, iout, ibias])
+    write_table(tmp_path / "dac_slope.dat", ["i-sweep", "iout", "ibias"],
+                [SWEEP, SWEEP / 30 + 1e-10, np.full(25, 250e-9)])
+
+
+def test_dac_takes_a_stray_code_from_its_own_solution(tmp_path, typical):
+    stray_code_sweep(tmp_path)
+    write_table(tmp_path / "dac_codes_code_6.dat", ["a", "code", "iout", "ibias"],
+                [[0.0], [6.0], [(6 * 1.2e-9 + 3e-9) / 30], [250e-9]])
+    figures = bench.dac(str(tmp_path))
+    assert figures["codes_solved_again"] == 1
+    assert figures["monotonic"] == 1
+    assert figures["step_max_na"] == pytest.approx(1.2, rel=1e-6)
+
+
+def test_dac_stray_code_without_its_own_solution_fails(tmp_path, typical):
+    stray_code_sweep(tmp_path)
+    with pytest.raises(MeasurementError, match="no such file"):
+        bench.dac(str(tmp_path))
+
+
+@pytest.mark.parametrize("code, ibias", [(6.0, 262.5e-9), (7.0, 250e-9)])
+def test_dac_stray_code_still_off_or_misnamed_fails(tmp_path, typical, code, ibias):
+    stray_code_sweep(tmp_path)
+    write_table(tmp_path / "dac_codes_code_6.dat", ["a", "code", "iout", "ibias"],
+                [[0.0], [code], [2.4e-10], [ibias]])
+    with pytest.raises(MeasurementError):
+        bench.dac(str(tmp_path))
+
+
+def test_dac_garbled_solution_of_a_stray_code_fails(tmp_path, typical):
+    stray_code_sweep(tmp_path)
+    (tmp_path / "dac_codes_code_6.dat").write_text(" a code iout ibias\n 0 6 2.4e-10 x\n")
+    with pytest.raises(MeasurementError):
+        bench.dac(str(tmp_path))

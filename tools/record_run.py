@@ -127,9 +127,9 @@ def main(argv):
         if not cells:
             fail(f"{folder}/report.json has no cell area")
         areas.extend(cells)
-        rows = os.path.join(folder, "spec", "values.csv")
-        if os.path.isfile(rows):
-            copies.append((rows, f"values_{name}.csv"))
+        cell_values = os.path.join(folder, "spec", "values.csv")
+        if os.path.isfile(cell_values):
+            copies.append((cell_values, f"values_{name}.csv"))
 
     pins, size = read_lef_pins(lef) if lef else ({}, None)
     pins = pin_rows(pins, size) if lef else []

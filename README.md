@@ -69,7 +69,7 @@ and its source, is in the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 | Largest input-referred DAC step, every mismatch sample | at most 2 | 1.5562 | nA | typical sample 19 | met |
 | Supply power, zero input, after start-up | at most 70 | 15.093 | uW | typical | met |
 | Reference current after a 1 us and a 1 ms supply ramp, over the current reached from a start in the on state | at least 0.95, at most 1.05 | 1 |  | typical supply_ramp_us=1 | met |
-| Reference settled within 2 % after the supply ramp ends | at most 100 | 14.373 | us | slow_cold supply_ramp_us=1 | met |
+| Reference settled within 2 % after the supply ramp ends | at most 100 | 14.234 | us | slow_cold supply_ramp_us=1 | met |
 | Whole circuit, attenuation error from 29.54 dB, typical | at most 1.5 | 0.031086 | dB | typical | met |
 | Whole circuit, attenuation error from 29.54 dB, every corner | at most 1.5 | 0.040495 | dB | slow_cold | met |
 | Model against transistors, attenuation in each direction | at most 0.3 | 0.0078974 | dB | fast_hot | met |
@@ -81,8 +81,8 @@ and its source, is in the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 | Time to within 1 % after a +3 uA input overload of 2 ms, at +100 nA | at most 3000 | 1807.4 | us | slow_cold | met |
 | Time to within 1 % after a -3 uA input overload of 2 ms, at -100 nA | at most 3000 | 730.07 | us | slow_cold | met |
 | Time to within 1 % after a 20 us supply dip to 2.5 V, at +100 nA | at most 1000 | 578.79 | us | slow_cold | met |
-| Charge at out in the first 0.5 ms after a 10 us supply ramp, zero input | at most 30 | 19.779 | pC | fast_hot | met |
-| Time after the supply ramp until less than 1 pC of the power-up transient remains | at most 600 | 317.43 | us | slow_cold | met |
+| Charge at out in the first 0.5 ms after a 10 us supply ramp, zero input | at most 25 | 19.779 | pC | fast_hot | met |
+| Time after the supply ramp until less than 1 pC of the power-up transient remains | at most 400 | 316.55 | us | slow_cold | met |
 
 The model bench of the same run builds the Python model (`divimo/model.py`)
 from block testbenches of the schematic sub-blocks, with the extracted bias
@@ -102,7 +102,15 @@ the ramp or later sees less than 1 pC of it (project rows `powerup_charge` and
 `powerup_ready`, every corner). The datasheet gives the rule for other
 electrodes.
 
-MISMATCH_PARAGRAPH
+Over 300 mismatch samples at typical (`make dac-mismatch`,
+`runs/dac_mismatch.txt`, core, bias and trim DAC extracted) the untrimmed
+input offset has a sigma of 6.65 nA and lies from -16.4 to +18.0 nA. The DAC
+covers it in every sample with at least 726 pA to spare at the output, it is
+monotonic in all 300, and its largest step is 1.70 nA at the input, so no
+sample fails a row. In one sample the code sweep first landed on a stray
+solution at one code, and the testbench now solves such a code again on its
+own (see the design notes). The 30 CI seeds give 6.12 nA, and the project row
+`dac_offset_sigma` bounds them at 8.0 nA.
 
 | Cell | Size | Area | Largest tie distance | Least wide-line margin |
 |---|---|---|---|---|
@@ -144,9 +152,11 @@ build/gds/divimo.gds`, never committed.
 ![trim DAC layout](doc/trim_dac_layout.png)
 
 Figures recorded outside CI: the block testbenches work at all twelve corner
-crossings (`make crossings`, `runs/crossings.txt`, schematic), and the trim
-testbench on the 30 mismatch samples is in `runs/trim_mismatch.txt`
-(`make trim-mismatch`).
+crossings (`make crossings`, `runs/crossings.txt`, schematic). The trim
+testbench on the 30 mismatch samples in `runs/trim_mismatch.txt` (`make
+trim-mismatch`) was recorded before the trim DAC was drawn (core and bias
+extracted) and was not run again; the CI run above holds the same trim rows
+with all three cells extracted.
 
 ## Set-up
 
