@@ -260,8 +260,9 @@ The DAC must hold four sigma of this offset, with the sigma from 300 samples,
 plus the systematic offset of each corner, inside its least half-span.
 ``make dac-mismatch`` runs the 300 samples on the extracted core, bias and
 trim DAC and records them in ``runs/dac_mismatch.txt``: 6.65 nA sigma, and
-every sample covered. The least half-span is the nominal span of each corner, less the
-5.3 % that mismatch took from the least of the 300 spans at typical.
+every sample covered. The least half-span is the nominal span of each
+corner, less the 5.3 % that mismatch took from the least of the 300 spans at
+typical.
 
 =========  =========  ==========  ==========  ===========
 Corner     Span, nA   Least half  Systematic  Four sigma
@@ -373,8 +374,8 @@ sink_reference      0.004                        0.13
 
 The model's figures are from the model bench of the recorded CI run; the
 breakdown is ``runs/mismatch_breakdown.txt`` (schematic), and the 300-sample
-run of the extracted core, bias and trim DAC gives 6.65 nA in all. The model leaves
-out the bias block's own mismatch, which scales every current alike.
+run of the extracted core, bias and trim DAC gives 6.65 nA in all. The model
+leaves out the bias block's own mismatch, which scales every current alike.
 
 The noise is the ``.noise`` density of the whole circuit with the electrode
 and the readout (sparse solver, as KLU has no noise analysis), integrated over

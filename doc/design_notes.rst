@@ -250,7 +250,9 @@ Simulation time of the drawn trim DAC
    while the least output lies at an end of the window, which takes 13 code
    points instead of 66 and finds the code of the full sweep (unit test with
    bowed transfers). The dac testbench still sweeps every code, because
-   monotonicity and the largest step need them all.
+   monotonicity and the largest step need them all. With the windowed search
+   the 31 rows of ``signoff/divimo.toml`` take 18.5 minutes on eight cores,
+   and the whole of ``.ci/run`` 22 minutes.
 
 Stray operating point in the code sweep
    The first ``make dac-mismatch`` on the extracted core, bias and trim DAC
@@ -258,7 +260,8 @@ Stray operating point in the code sweep
    sample 200 the sweep gave -1.128 nA at code +6, between 0.287 nA at +5
    and 0.372 nA at +7, which is a step of 45 nA at the input. Newton failed
    at that point, and dynamic gmin stepping ended on a solution whose bias
-   probe read 270.3 nA against 256.5 nA at every other code. The same code
+   probe read 270.3 nA against 256.5 nA at every other code. Decks on the
+   same sample's extracted netlist at typical showed the rest. The same code
    solved alone from the fixture's running state gives 0.329 nA at
    256.5 nA, and so does an operating point given the stray solution's node
    voltages as ``.nodeset``. A 2 nA kick into ``nbias`` for 20 us then
