@@ -32,8 +32,9 @@ vstimulus stimulus 0 pwl(0 {normal_na/1000} {source_start} {normal_na/1000}
 + {sink_end-edge} {-overload_ua} {sink_end} {-normal_na/1000})
 gelectrode cell in stimulus 0 1u
 
-* from the running operating point that the .nodeset of the fixture selects
-.tran 1u {stop} 0 2u
+* from the running operating point that the .nodeset of the fixture selects; the pwl corners
+* set the edges' breakpoints, so a 10 us step only limits the recovery times to 10 us
+.tran 1u {stop} 0 10u
 
 .control
 set wr_singlescale

@@ -3,8 +3,9 @@ import sys
 
 import numpy as np
 
+from . import codesweep
 from .corners import expected
-from .dac import CODES, dac_figures
+from .dac import CODES, cover_margin_pa, dac_figures
 from .deck import command_inputs, run_bench, top_cell
 from .errors import MeasurementError
 from .guard import check_alive
@@ -50,10 +51,8 @@ def linearity(path):
 
 
 def dac(path):
-    codes = read_table(os.path.join(path, "dac_codes.dat"), ["v-sweep", "iout", "ibias"], rows=len(CODES))
-    if not np.allclose(codes["v-sweep"], CODES, atol=1e-6):
-        raise MeasurementError("code sweep does not run -31..31")
-    iout, ibias, solved_again = merge_solved_again(path, "dac_codes", codes["v-sweep"], codes["iout"], codes["ibias"])
+    codes, iout, ibias = codesweep.read(path, "dac_codes", CODES)
+    iout, ibias, solved_again = merge_solved_again(path, "dac_codes", codes, iout, ibias)
     sweep = read_table(os.path.join(path, "dac_slope.dat"), ["i-sweep", "iout", "ibias"], rows=25)
     ibias_na = alive_bias(np.concatenate([ibias, sweep["ibias"]]))
     transfer = transfer_figures(sweep["i-sweep"], sweep["iout"])
@@ -67,6 +66,22 @@ def dac(path):
     return figures
 
 
+ENDS = (-31, 31)
+
+
+def dac_ends(path):
+    """Range of the DAC beyond the untrimmed offset, from codes -31 and +31 alone."""
+    table = read_table(os.path.join(path, "dac_ends.dat"), ["code", "iout", "ibias"], rows=len(ENDS))
+    if not np.allclose(table["code"], ENDS, atol=1e-6):
+        raise MeasurementError("dac_ends.dat does not hold codes -31 and +31")
+    (low, high), ibias, solved_again = merge_solved_again(path, "dac_ends", table["code"], table["iout"],
+                                                         table["ibias"])
+    ibias_na = alive_bias(ibias)
+    check_alive("span_na", (high - low) * 30e9, expected("span_na"))
+    return {"cover_margin_pa": cover_margin_pa(low, high), "ibias_na": ibias_na,
+            "codes_solved_again": solved_again}
+
+
 DRIFT_TEMPS = (0, 27, 70)
 
 
@@ -74,8 +89,8 @@ def dac_drift(path):
     """DAC span at 0 and 70 C against its 27 C value, the largest of the two in percent."""
     spans = {}
     for temp in DRIFT_TEMPS:
-        table = read_table(os.path.join(path, f"dac_drift_{temp}.dat"), ["v-sweep", "iout", "ibias"], rows=2)
-        if not np.allclose(table["v-sweep"], [-31, 31], atol=1e-6):
+        table = read_table(os.path.join(path, f"dac_drift_{temp}.dat"), ["code", "iout", "ibias"], rows=2)
+        if not np.allclose(table["code"], ENDS, atol=1e-6):
             raise MeasurementError(f"dac_drift_{temp}.dat does not hold codes -31 and +31")
         alive_bias(table["ibias"])
         spans[temp] = table["iout"][1] - table["iout"][0]
@@ -190,6 +205,7 @@ def function(path, edges=(1.5e-3, 2.5e-3, 3.5e-3)):
 BENCHES = {
     "linearity": linearity,
     "dac": dac,
+    "dac_ends": dac_ends,
     "startup": startup,
     "function": function,
     "recovery": recovery,
@@ -206,9 +222,11 @@ def main(argv):
         path, header = command_inputs()
         run_bench(path, argv[1], header, os.environ["SIGNOFF_NETLIST"], top)
         if argv[1] == "dac":
-            codes = read_table(os.path.join(path, "dac_codes.dat"), ["v-sweep", "ibias"], rows=len(CODES))
-            solve_again(path, "dac_codes", header, os.environ["SIGNOFF_NETLIST"], top,
-                        codes["v-sweep"], codes["ibias"])
+            codes, _, ibias = codesweep.read(path, "dac_codes", CODES)
+            solve_again(path, "dac_codes", header, os.environ["SIGNOFF_NETLIST"], top, codes, ibias)
+        elif argv[1] == "dac_ends":
+            table = read_table(os.path.join(path, "dac_ends.dat"), ["code", "ibias"], rows=len(ENDS))
+            solve_again(path, "dac_ends", header, os.environ["SIGNOFF_NETLIST"], top, table["code"], table["ibias"])
         print_figures(BENCHES[argv[1]](path))
     except (MeasurementError, KeyError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)

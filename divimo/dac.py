@@ -35,6 +35,11 @@ def code_outputs(outputs):
     return outputs
 
 
+def cover_margin_pa(low, high):
+    """Output current (pA) by which codes -31 and +31 reach beyond zero, the lesser of the two."""
+    return min(high, -low) * 1e12
+
+
 def dac_figures(outputs, slope):
     """DAC figures from the zero-input output current (A) of every code, in order -31..31.
 
@@ -52,7 +57,7 @@ def dac_figures(outputs, slope):
         "step_max_na": float(np.max(steps)) / slope * 1e9,
         "span_na": (outputs[-1] - outputs[0]) / slope * 1e9,
         "offset_untrimmed_pa": outputs[CODES.index(0)] * 1e12,
-        "cover_margin_pa": min(outputs[-1], -outputs[0]) * 1e12,
+        "cover_margin_pa": cover_margin_pa(outputs[0], outputs[-1]),
     }
 
 

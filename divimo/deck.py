@@ -10,6 +10,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SUPPLY = "vsupply vdd_set 0 {vdd}\nrsupply vdd_set vdd 1\n"
 TOP = "divimo"
 PINS = "vdd 0 in out vctrl trim0 trim1 trim2 trim3 trim4 trim5"
+FIXTURE = "benches/fixture.spice"
+RESTART = "benches/restart.spice"
+
+# testbench files that a bench deck may include, because they hold no cell
+TESTBENCH_FILES = (FIXTURE, RESTART)
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted")
 
 
@@ -61,16 +66,23 @@ def bench_body(name):
     body = [line for line in lines[1:] if not re.match(r"^\s*\.end\s*$", line, re.IGNORECASE)]
     if len(body) != len(lines) - 2:
         raise MeasurementError(f"{deck} must end with exactly one .end")
+    kept = []
     for line in body:
         include = INCLUDE.match(line)
-        if include and include.group(1).strip("'\"") != "benches/fixture.spice":
+        if not include:
+            kept.append(line)
+            continue
+        name = include.group(1).strip("'\"")
+        if name not in TESTBENCH_FILES:
             raise MeasurementError(f"{deck} includes {include.group(1)}; the configuration supplies every cell")
-    return "".join(line + "\n" for line in body if not INCLUDE.match(line))
+        if name != FIXTURE:
+            kept.append(f".include {project_file(name)}")
+    return "".join(line + "\n" for line in kept)
 
 
 def run_bench(path, name, header, netlist, top=TOP):
     """Run the bench deck NAME on the configuration's cells, with the fixture and one instance of top."""
-    includes = [netlist, project_file("benches/fixture.spice")]
+    includes = [netlist, project_file(FIXTURE)]
     return run_deck(path, name, header, includes, dut(top) + bench_body(name))
 
 

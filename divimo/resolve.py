@@ -2,12 +2,12 @@ import os
 
 import numpy as np
 
-from .deck import SUPPLY, dut, project_file, run_deck
+from .deck import FIXTURE, RESTART, SUPPLY, dut, project_file, run_deck
 from .errors import MeasurementError
 from .spicedata import read_table
 
 # gmin stepping in a dc sweep can end on a stray solution with the bias reference several per
-# cent off, so such a point is solved again on its own from the fixture's running state
+# cent off, so such a point is solved again on its own from the running state of the nodesets
 RUNNING_BAND = 0.01
 
 POINT = """alter vcode dc = {code}
@@ -40,7 +40,7 @@ def solve_again(path, name, header, netlist, top, codes, ibias):
     points = "".join(POINT.format(code=int(round(codes[index])), table=point_table(name, codes[index]))
                      for index in stray)
     body = SUPPLY + dut(top) + ".control\nset wr_singlescale\nset wr_vecnames\n" + points + ".endc\n"
-    includes = [netlist, project_file("benches/fixture.spice")]
+    includes = [netlist, project_file(FIXTURE), project_file(RESTART)]
     run_deck(path, f"{name}_again", header, includes, body)
 
 
@@ -48,20 +48,23 @@ def merge_solved_again(path, name, codes, iout, ibias):
     """The sweep's outputs and bias currents with every stray point replaced by its own solution.
 
     Returns the new arrays and the number of points replaced. A stray point without its own solution,
-    or whose own solution is still off the running bias, fails.
+    or a merged sweep with a point still off the running bias, fails.
     """
     iout = np.array(iout, dtype=float)
     ibias = np.array(ibias, dtype=float)
-    median = float(np.median(ibias))
     stray = off_running_bias(ibias)
     for index in stray:
         table = os.path.join(path, point_table(name, codes[index]))
         point = read_table(table, ["code", "iout", "ibias"], rows=1)
         if abs(point["code"][0] - codes[index]) > 1e-6:
             raise MeasurementError(f"{table} holds code {point['code'][0]:g}, expected {codes[index]:g}")
-        if abs(point["ibias"][0] / median - 1) > RUNNING_BAND:
-            raise MeasurementError(
-                f"code {codes[index]:g}: bias probe {point['ibias'][0] * 1e9:.1f} nA against "
-                f"{median * 1e9:.1f} nA at the other codes, also when solved alone")
         iout[index], ibias[index] = point["iout"][0], point["ibias"][0]
+
+    # a short sweep's median moves with its stray points, so the band is checked on the merged sweep
+    still_off = off_running_bias(ibias)
+    if still_off:
+        index, median = still_off[0], float(np.median(ibias))
+        raise MeasurementError(
+            f"code {codes[index]:g}: bias probe {ibias[index] * 1e9:.1f} nA against {median * 1e9:.1f} nA "
+            f"at the other codes{', also when solved alone' if index in stray else ''}")
     return iout, ibias, len(stray)

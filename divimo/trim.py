@@ -7,7 +7,8 @@ import numpy as np
 from .bench import alive_bias
 from .corners import expected
 from .dac import at_edge, estimate_code, trim_search, window
-from .deck import SUPPLY, command_inputs, dut, project_file, run_command, run_deck, top_cell
+from . import codesweep
+from .deck import FIXTURE, RESTART, SUPPLY, command_inputs, dut, project_file, run_command, run_deck, top_cell
 from .errors import MeasurementError
 from .guard import check_alive
 from .report import print_figures
@@ -16,18 +17,13 @@ from .spicedata import read_table
 
 SEARCH_TEMP = 27
 
-# every code step that turns a steering cell costs the extracted dac several gmin-stepping
-# points, so the search reads the ends and the middle, then a window around the estimate
+# the search reads the ends and the middle, then a window around the estimate
 SEARCH = """
 .param code=0
 .control
 set wr_singlescale
 set wr_vecnames
-dc vcode {low} {high} {step}
-let iout = i(vread)
-let ibias = -i(vprobe)
-wrdata {table} iout ibias
-.endc
+{sweeps}.endc
 """
 ROUNDS = 8
 
@@ -45,7 +41,7 @@ wrdata {table} iout ibias
 
 
 def simulate(path, name, header, analysis, top):
-    includes = [os.environ["SIGNOFF_NETLIST"], project_file("benches/fixture.spice")]
+    includes = [os.environ["SIGNOFF_NETLIST"], project_file(FIXTURE), project_file(RESTART)]
     run_deck(path, name, header, includes, SUPPLY + dut(top) + analysis)
 
 
@@ -56,13 +52,10 @@ def at_temperature(header, temp):
 
 
 def sweep(path, name, header, top, codes):
-    step = 31 if len(codes) == 3 and codes[0] == -31 and codes[-1] == 31 else 1
-    simulate(path, name, header, SEARCH.format(low=codes[0], high=codes[-1], step=step, table=f"{name}.dat"), top)
-    table = read_table(os.path.join(path, f"{name}.dat"), ["v-sweep", "iout", "ibias"], rows=len(codes))
-    if not np.allclose(table["v-sweep"], codes, atol=1e-6):
-        raise MeasurementError(f"{name}: the code sweep does not run over {codes[0]}..{codes[-1]}")
-    solve_again(path, name, header, os.environ["SIGNOFF_NETLIST"], top, table["v-sweep"], table["ibias"])
-    iout, ibias, _ = merge_solved_again(path, name, table["v-sweep"], table["iout"], table["ibias"])
+    simulate(path, name, header, SEARCH.format(sweeps=codesweep.control(name, codes)), top)
+    found, iout, ibias = codesweep.read(path, name, codes)
+    solve_again(path, name, header, os.environ["SIGNOFF_NETLIST"], top, found, ibias)
+    iout, ibias, _ = merge_solved_again(path, name, found, iout, ibias)
     alive_bias(ibias)
     return iout
 

@@ -17,6 +17,14 @@ def write_table(path, names, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
+def write_codes(path, codes, iout, ibias):
+    """The two restart sweeps of the dac testbench, codes from 0 upward and below 0 downward."""
+    codes = np.asarray(codes)
+    for label, order in (("up", np.flatnonzero(codes >= 0)), ("down", np.flatnonzero(codes < 0)[::-1])):
+        write_table(path / f"dac_codes_{label}.dat", ["v-sweep", "code", "iout", "ibias"],
+                    [np.zeros(order.size), codes[order], np.asarray(iout)[order], np.asarray(ibias)[order]])
+
+
 @pytest.fixture
 def typical(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "typical")
@@ -80,8 +88,7 @@ def test_linearity_flat_transfer_fails(tmp_path, typical):
 
 def test_dac_from_files(tmp_path, typical):
     codes = np.arange(-31, 32)
-    write_table(tmp_path / "dac_codes.dat", ["v-sweep", "iout", "ibias"],
-                [codes, (codes * 1.2e-9 + 3e-9) / 30, np.full(63, 250e-9)])
+    write_codes(tmp_path, codes, (codes * 1.2e-9 + 3e-9) / 30, np.full(63, 250e-9))
     write_table(tmp_path / "dac_slope.dat", ["i-sweep", "iout", "ibias"],
                 [SWEEP, SWEEP / 30 + 1e-10, np.full(25, 250e-9)])
     figures = bench.dac(str(tmp_path))
@@ -93,12 +100,79 @@ def test_dac_from_files(tmp_path, typical):
 
 def test_dac_dead_span_fails(tmp_path, typical):
     codes = np.arange(-31, 32)
-    write_table(tmp_path / "dac_codes.dat", ["v-sweep", "iout", "ibias"],
-                [codes, codes * 1e-13, np.full(63, 250e-9)])
+    write_codes(tmp_path, codes, codes * 1e-13, np.full(63, 250e-9))
     write_table(tmp_path / "dac_slope.dat", ["i-sweep", "iout", "ibias"],
                 [SWEEP, SWEEP / 30, np.full(25, 250e-9)])
     with pytest.raises(MeasurementError, match="span"):
         bench.dac(str(tmp_path))
+
+
+def ends_table(path, low, high, ibias=(250e-9, 250e-9), codes=(-31, 31)):
+    write_table(path / "dac_ends.dat", ["v-sweep", "code", "iout", "ibias"],
+                [[0.0, 0.0], list(codes), [low, high], list(ibias)])
+
+
+@pytest.mark.parametrize("low, high, margin", [(-1.4e-9, 1.0e-9, 1000.0), (-1.0e-9, 1.4e-9, 1000.0)])
+def test_dac_ends_margin_is_the_lesser_end(tmp_path, typical, low, high, margin):
+    ends_table(tmp_path, low, high)
+    figures = bench.dac_ends(str(tmp_path))
+    assert figures["cover_margin_pa"] == pytest.approx(margin, rel=1e-9)
+    assert figures["ibias_na"] == pytest.approx(250)
+    assert figures["codes_solved_again"] == 0
+
+
+def test_dac_ends_offset_beyond_the_range_is_negative(tmp_path, typical):
+    # an offset of +1.5 nA at the output leaves code -31 above zero
+    ends_table(tmp_path, 0.2e-9, 2.9e-9)
+    assert bench.dac_ends(str(tmp_path))["cover_margin_pa"] == pytest.approx(-200.0, rel=1e-9)
+
+
+def test_dac_ends_agrees_with_the_whole_sweep(tmp_path, typical):
+    codes = np.arange(-31, 32)
+    outputs = (codes * 1.2e-9 + 3e-9) / 30
+    ends_table(tmp_path, outputs[0], outputs[-1])
+    write_codes(tmp_path, codes, outputs, np.full(63, 250e-9))
+    write_table(tmp_path / "dac_slope.dat", ["i-sweep", "iout", "ibias"],
+                [SWEEP, SWEEP / 30 + 1e-10, np.full(25, 250e-9)])
+    whole = bench.dac(str(tmp_path))["cover_margin_pa"]
+    assert bench.dac_ends(str(tmp_path))["cover_margin_pa"] == pytest.approx(whole, rel=1e-12)
+
+
+@pytest.mark.parametrize("codes", [(-31, 30), (31, -31)])
+def test_dac_ends_other_codes_fail(tmp_path, typical, codes):
+    ends_table(tmp_path, -1e-9, 1e-9, codes=codes)
+    with pytest.raises(MeasurementError, match="codes -31 and \\+31"):
+        bench.dac_ends(str(tmp_path))
+
+
+def test_dac_ends_dead_span_or_bias_fails(tmp_path, typical):
+    ends_table(tmp_path, -1e-12, 1e-12)
+    with pytest.raises(MeasurementError, match="span"):
+        bench.dac_ends(str(tmp_path))
+    ends_table(tmp_path, -1e-9, 1e-9, ibias=(80e-9, 80e-9))
+    with pytest.raises(MeasurementError):
+        bench.dac_ends(str(tmp_path))
+
+
+def test_dac_ends_missing_or_garbled_table_fails(tmp_path, typical):
+    with pytest.raises(MeasurementError, match="no such file"):
+        bench.dac_ends(str(tmp_path))
+    (tmp_path / "dac_ends.dat").write_text(" v-sweep code iout ibias\n 0 -31 -1e-9 2.5e-7\n 0 31 1e-9\n")
+    with pytest.raises(MeasurementError):
+        bench.dac_ends(str(tmp_path))
+
+
+def test_dac_ends_stray_end_takes_its_own_solution(tmp_path, typical):
+    # code +31 landed on a bias 5 % high, so both ends lie over 1 % from their median
+    ends_table(tmp_path, -1.2e-9, -0.5e-9, ibias=(250e-9, 262.5e-9))
+    with pytest.raises(MeasurementError, match="no such file"):
+        bench.dac_ends(str(tmp_path))
+    for code, iout in ((-31, -1.2e-9), (31, 1.3e-9)):
+        write_table(tmp_path / f"dac_ends_code_{code}.dat", ["a", "code", "iout", "ibias"],
+                    [[0.0], [float(code)], [iout], [250e-9]])
+    figures = bench.dac_ends(str(tmp_path))
+    assert figures["cover_margin_pa"] == pytest.approx(1200.0, rel=1e-9)
+    assert figures["codes_solved_again"] == 2
 
 
 def test_settle_time_of_an_exponential():
@@ -235,7 +309,7 @@ def stray_code_sweep(tmp_path):
     iout = (codes * 1.2e-9 + 3e-9) / 30
     ibias = np.full(63, 250e-9)
     iout[37], ibias[37] = -1.1e-9, 262.5e-9
-    write_table(tmp_path / "dac_codes.dat", ["v-sweep", "iout", "ibias"], [codes, iout, ibias])
+    write_codes(tmp_path, codes, iout, ibias)
     write_table(tmp_path / "dac_slope.dat", ["i-sweep", "iout", "ibias"],
                 [SWEEP, SWEEP / 30 + 1e-10, np.full(25, 250e-9)])
 

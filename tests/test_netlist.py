@@ -55,6 +55,13 @@ def test_bench_body_drops_title_end_and_fixture():
         bench_body("nokit")
 
 
+def test_bench_body_keeps_the_restart_nodesets():
+    from divimo.deck import bench_body, project_file
+    body = bench_body("dac")
+    assert f".include {project_file('benches/restart.spice')}\n" in body
+    assert "fixture" not in body
+
+
 def test_bench_body_refuses_a_top_of_its_own(tmp_path, monkeypatch):
     from divimo import deck
     (tmp_path / "benches").mkdir()
