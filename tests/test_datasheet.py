@@ -24,10 +24,26 @@ CONFIG_FILES = ("signoff/divimo.toml", "signoff/divimo.limits.toml", "signoff/ma
 MACRO_PINS = {"vdd": ("Metal2", "ring"), "vss": ("Metal1", "ring"), "in": ("Metal4", "top"),
               "out": ("Metal4", "top"), "vctrl": ("Metal4", "top")}
 
+# figures that the template quotes beside those of the rows, all at 1.5, 2.5 and 3.5 over the corners
+FIGURES = [
+    "linearity.vin_v", "linearity.rin_kohm", "linearity.ibias_na", "dac.offset_untrimmed_na", "dac.span_na",
+    "dac.lsb_na", "dac.step_max_na", "startup.power_uw", "model.agreement_db", "model.noise_output_pa_rms",
+    "model.noise_input_pa_rms", "model.noise_density_1hz_fa", "recovery.overload_source_recovery_us",
+    "recovery.overload_sink_recovery_us", "recovery.supply_dip_recovery_us", "model.model_sigma_all_na",
+    "model.model_sigma_pair_na", "model.transistor_attenuation_source_db", "model.transistor_attenuation_sink_db",
+    "model.transistor_nonlinearity_source_pct", "model.transistor_nonlinearity_sink_pct",
+] + [f"model.model_{name}" for name in (
+    "attenuation_source_db", "attenuation_sink_db", "nonlinearity_source_pct", "nonlinearity_sink_pct", "offset_na",
+    "offset_class_a_na", "offset_secout_sink_na", "offset_pair_quiescent_na", "dac_lsb_na", "dac_span_na",
+    "dac_step_max_na")]
+
+
+ROWS = [{"name": "gain", "unit": "dB"}, {"name": "offset", "unit": "pA"}, {"name": "drift", "unit": "pA"},
+        {"name": "power", "unit": "uW"}, {"name": "spread", "unit": "nA"}]
+
 
 def reduce_rows(path):
-    values, units, _ = datasheet.read_values(str(path.parent), path.name)
-    return {row: datasheet.row_summary(entries, NOMINAL) for row, entries in values.items()}, units
+    return datasheet.read_rows(str(path.parent), path.name, ROWS, NOMINAL)[0]
 
 
 def reversed_copy(path, folder):
@@ -42,10 +58,10 @@ def reversed_copy(path, folder):
 @pytest.mark.parametrize("order", ["file", "reversed"])
 def test_rows_reduce_to_known_min_typ_max(tmp_path, order):
     path = CASES / "datasheet_values.csv"
-    rows, units = reduce_rows(path if order == "file" else reversed_copy(path, tmp_path))
+    rows = reduce_rows(path if order == "file" else reversed_copy(path, tmp_path))
 
     assert (rows["gain"].least, rows["gain"].typical, rows["gain"].greatest) == (1.0, 4.0, 9.0)
-    assert not rows["gain"].mean and units["gain"] == "dB"
+    assert not rows["gain"].mean
 
     # no nominal point at typical, so the typical corner's two values are averaged
     assert (rows["offset"].least, rows["offset"].greatest) == (-7.0, 6.0)
@@ -53,9 +69,8 @@ def test_rows_reduce_to_known_min_typ_max(tmp_path, order):
 
     assert rows["drift"].typical == pytest.approx(5.0) and rows["drift"].mean
     assert (rows["drift"].least, rows["drift"].greatest) == (2.0, 8.0)
-    assert datasheet.cells(rows["power"]) == ("", "15.00", "")
-    assert datasheet.cells(rows["spread"]) == ("", "6.500", "")
-    assert datasheet.cells(rows["offset"]) == ("-7.000", "-0.5000 (mean)", "6.000")
+    assert (rows["power"].typical, rows["power"].count) == (15.0, 1)
+    assert (rows["spread"].typical, rows["spread"].count) == (6.5, 1)
 
 
 @pytest.mark.parametrize("order", ["file", "reversed"])
@@ -64,16 +79,49 @@ def test_figures_reduce_over_runs(tmp_path, order):
     if order == "reversed":
         path = reversed_copy(path, tmp_path)
     figures = datasheet.read_figures(str(path.parent), path.name)
-    vin = datasheet.runs_summary(figures[("linearity", "vin_v")])
+    vin = figures.summary("linearity.vin_v")
     assert (vin.least, vin.typical, vin.greatest, vin.count) == (2.05, 2.4, 2.75, 4)
-    span = datasheet.runs_summary(figures[("dac", "span_na")])
+    span = figures.summary("dac.span_na")
     assert (span.least, span.typical, span.greatest) == (74.5, 80.6, 90.1)
+    assert figures.at("linearity.vin_v", "slow_cold") == 2.05
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([{"name": "gain", "unit": "V"}], "gives row gain in 'dB', the row in 'V'"),
+    ([{"name": "gain", "unit": "dB"}, {"name": "noise", "unit": "pA"}], "no value of row noise"),
+])
+def test_row_in_another_unit_or_missing_fails(rows, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_rows(str(CASES), "datasheet_values.csv", rows, NOMINAL)
 
 
 def test_row_without_typical_corner_fails():
     point = datasheet.parse_where("fast_hot", "case")
-    with pytest.raises(datasheet.DatasheetError, match="typical"):
-        datasheet.row_summary([(point, 1.0)], NOMINAL)
+    with pytest.raises(datasheet.DatasheetError, match="row gain: no value at the typical corner"):
+        datasheet.row_summary("gain", [(point, 1.0)], NOMINAL)
+
+
+@pytest.mark.parametrize("text, corner, params, sample", [
+    ("typical", "typical", (), None),
+    ("slow_cold vctrl_error=0.01 temp=-40", "slow_cold", (("temp", -40.0), ("vctrl_error", 0.01)), None),
+    ("typical temp=27 sample 12", "typical", (("temp", 27.0),), 12),
+    ("typical, sigma of 300 samples", "typical", (), None),
+])
+def test_where_text_gives_its_point(text, corner, params, sample):
+    assert datasheet.parse_where(text, "case") == datasheet.Point(corner, params, sample)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("typical vctrl_error", "cannot read"),
+    ("typical sample", "cannot read"),
+    ("typical, sigma", "cannot read"),
+    (" typical", "cannot read"),
+    ("typical temp=2x7", "value '2x7' is not a number"),
+    ("typical temp=nan", "not finite"),
+])
+def test_garbled_where_text_fails(text, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.parse_where(text, "case")
 
 
 def test_numbers_are_fixed_point():
@@ -83,13 +131,8 @@ def test_numbers_are_fixed_point():
     assert datasheet.number(-0.00001, digits=1) == "-0.00001"
     assert datasheet.number(0.0) == "0"
     assert "e" not in datasheet.number(1.5e-9) and datasheet.number(1.5e-9) == "0.000000001500"
-
-
-def test_limit_text():
-    assert datasheet.limit_text({"min": 28.0, "max": 31.0}) == "28 to 31"
-    assert datasheet.limit_text({"max": 1.0, "stretch": True}) == "at most 1 (stretch)"
-    assert datasheet.limit_text({"max": 8.0, "statistic": "sigma"}) == "sigma at most 8"
-    assert datasheet.limit_text({"min": 500}) == "at least 500"
+    with pytest.raises(datasheet.DatasheetError, match="not finite"):
+        datasheet.number(float("nan"))
 
 
 # run files
@@ -97,11 +140,11 @@ def test_limit_text():
 def test_dac_mismatch_known_figures():
     found = datasheet.read_dac_mismatch(str(CASES), "datasheet_dac_mismatch.txt")
     assert found["tag"] == "extracted"
-    assert found["run"] == "make dac-mismatch, 4 samples"
+    assert (found["target"], found["offset"].count) == ("dac-mismatch", 4)
     assert (found["offset"].least, found["offset"].typical, found["offset"].greatest) == (-9.5, None, 7.25)
-    assert datasheet.cells(found["offset"]) == ("-9.500", datasheet.DASH, "7.250")
-    assert found["sigma"].typical == pytest.approx(4.5125)
+    assert found["sigma"].typical == pytest.approx(4.5125) and found["sigma"].count == 1
     assert (found["cover"].least, found["cover"].typical, found["cover"].greatest) == (100.0, 300.0, 500.0)
+    assert (found["step"].least, found["step"].typical, found["step"].greatest) == (1.25, 1.5, 1.75)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -147,7 +190,7 @@ def test_breakdown_groups():
 ])
 def test_bad_values_fail(case, message):
     with pytest.raises(datasheet.DatasheetError, match=message):
-        datasheet.read_values(str(CASES), case)
+        datasheet.read_rows(str(CASES), case, [], NOMINAL)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -162,90 +205,63 @@ def test_bad_figures_fail(case, message):
 
 def test_missing_figure_fails():
     figures = datasheet.read_figures(str(CASES), "datasheet_figures.csv")
-    record = datasheet.Record({}, {}, set(), figures, {}, "none")
     with pytest.raises(datasheet.DatasheetError, match="startup.settle_us"):
-        datasheet.figure_at(record, "startup", "settle_us", "typical")
+        figures.at("startup.settle_us", "typical")
     with pytest.raises(datasheet.DatasheetError, match="power_uw in run typical"):
-        datasheet.figure_at(record, "startup", "power_uw", "typical")
+        figures.at("startup.power_uw", "typical")
     with pytest.raises(datasheet.DatasheetError, match="no run typical"):
-        datasheet.runs_summary(figures[("startup", "power_uw")])
+        figures.summary("startup.power_uw")
 
 
 # template
 
+TEMPLATE = CASES / "datasheet_template.rst.j2"
 TEMPLATE_VALUES = {
-    "gain": "29.54",
+    "gain": 29.5448,
     "corner": "typical",
-    "gain_rows": "   * - typical\n     - 29.54\n   * - slow_cold\n     -",
+    "cells": ["the core", "the bias"],
+    "rows": [("typical", 29.5448), ("slow_cold", None)],
     "nodeset": ".nodeset v(xdut.nbias)=0.72 v(xdut.pbias)={vdd-0.95}",
 }
 
 
-CELLS = {"cells": ("none", "one", "many")}
-
-
-def known_template():
-    return datasheet.read_template(str(CASES / "datasheet_template.rst.in"), CELLS)
-
-
 def test_template_fills_known_values():
-    template = known_template()
-    cells = datasheet.counted(template, "cells", 2, cells="the core and the bias")
-    lines = datasheet.render(template, {**TEMPLATE_VALUES, "cells": cells})
+    lines = datasheet.render(str(TEMPLATE), TEMPLATE_VALUES)
     assert lines == (CASES / "datasheet_template_filled.rst").read_text().splitlines()
 
 
-@pytest.mark.parametrize("count, text", [(0, "no cell is drawn"), (1, "the core is drawn"),
-                                         (2, "the core and the bias are drawn")])
-def test_phrase_follows_count(count, text):
-    values = {"cells": "the core and the bias" if count > 1 else "the core"} if count else {}
-    assert datasheet.counted(known_template(), "cells", count, **values) == text
+@pytest.mark.parametrize("cells, text", [([], "and no cell is drawn within"),
+                                         (["the core"], "and the core is drawn within"),
+                                         (["the core", "the bias"], "and the core and the bias are drawn within")])
+def test_phrase_follows_count(cells, text):
+    lines = datasheet.render(str(TEMPLATE), {**TEMPLATE_VALUES, "cells": cells})
+    assert text in " ".join(lines)
 
 
 @pytest.mark.parametrize("change, message", [
-    ({"gain": None}, r"no value for placeholder gain$"),
-    ({"spread": "1.5"}, r"value spread has no placeholder$"),
-    ({"gain": 29.54}, r"value gain is not formatted as text"),
-    ({"gain_rows": "   * - typical\n     - 29.54\n     - 3"}, r"table headed 'Corner' has rows of \[2, 3\] cells"),
+    ({"gain": None}, r"datasheet_template.rst.j2:6: 'gain' is undefined$"),
+    ({"spread": 1.5}, r"datasheet_template.rst.j2 does not use value spread$"),
+    ({"gain": "29.54"}, r"datasheet_template.rst.j2:6: must be real number, not str"),
+    ({"rows": [("typical", float("nan"))]}, r"value nan is not finite"),
 ])
-def test_template_values_must_match_placeholders(change, message):
-    template = known_template()
-    values = {**TEMPLATE_VALUES, "cells": datasheet.counted(template, "cells", 0), **change}
-    values = {name: value for name, value in values.items() if value is not None}
+def test_template_values_must_match(change, message):
+    values = {name: value for name, value in {**TEMPLATE_VALUES, **change}.items() if value is not None}
     with pytest.raises(datasheet.DatasheetError, match=message):
-        datasheet.render(template, values)
+        datasheet.render(str(TEMPLATE), values)
 
 
-@pytest.mark.parametrize("values, message", [
-    ({}, r"phrase cells.one: no value for placeholder cells"),
-    ({"cells": "the core", "area": "1"}, r"phrase cells.one: value area has no placeholder"),
+@pytest.mark.parametrize("old, new, message", [
+    ("     - Gain, dB\n", "     - Gain, dB\n     - Spread\n", r"table headed 'Corner' has rows of \[2, 3\] cells"),
+    ("{% endif %}\n", "", r"t.rst.j2:\d+: Unexpected end of template"),
+    ("{{ corner }}", "{{ corner }", r"t.rst.j2:6: unexpected '}'"),
 ])
-def test_phrase_values_must_match_placeholders(values, message):
+def test_garbled_template_fails(tmp_path, old, new, message):
+    text = TEMPLATE.read_text()
+    assert old in text
+    path = tmp_path / "t.rst.j2"
+    path.write_text(text.replace(old, new))
     with pytest.raises(datasheet.DatasheetError, match=message):
-        datasheet.counted(known_template(), "cells", 1, **values)
-
-
-def test_phrases_must_match_the_code():
-    with pytest.raises(datasheet.DatasheetError, match="no phrase area.one"):
-        datasheet.counted(known_template(), "area", 1)
-    path = str(CASES / "datasheet_template.rst.in")
-    with pytest.raises(datasheet.DatasheetError, match="phrase cells.many is unknown to the code, and phrase none"):
-        datasheet.read_template(path, {"cells": ("none", "one")})
-    with pytest.raises(datasheet.DatasheetError, match="phrase none is unknown to the code, and phrase cells.few"):
-        datasheet.read_template(path, {"cells": ("none", "one", "few", "many")})
-
-
-@pytest.mark.parametrize("text, message", [
-    ("Gain\n====\n\nThe gain is $5.\n", r"placeholder at line 4"),
-    ("Gain\n====\n\n@@ cells\ntext\n", r":4: cannot read the phrase name"),
-    ("@@ cells.one\ntext\n", r"holds no document"),
-    ("Gain\n====\n\n@@ cells.one\na\n@@ cells.one\nb\n", r":6: phrase cells.one is defined twice"),
-])
-def test_garbled_template_fails(tmp_path, text, message):
-    path = tmp_path / "datasheet.rst.in"
-    path.write_text(text)
-    with pytest.raises(datasheet.DatasheetError, match=message):
-        datasheet.render(datasheet.read_template(str(path), {}), {})
+        datasheet.render(str(path), TEMPLATE_VALUES)
 
 
 # whole generator on a small record
@@ -258,7 +274,7 @@ def write_table(path, names, columns):
 def value_entries(config):
     """A where text and a value for every point of every row: 1 + corner + 0.25 per at-point + 0.01 per sample."""
     lines = []
-    for row in config["locked"] + config["project"]:
+    for row in config["specs"].values():
         at = {name: points if isinstance(points, list) else [points] for name, points in row.get("at", {}).items()}
         combos = list(itertools.product(*[[(name, value) for value in at[name]] for name in sorted(at)]))
         unit = row.get("unit", "")
@@ -314,25 +330,17 @@ def make_root(path):
         for name, points in (("source", SOURCE_INPUTS), ("sink", SINK_INPUTS)):
             figures.append(("linearity", corner, f"nonlinearity_{name}_pct",
                             nonlinearity_pct(points, direction(INPUTS, output, points))))
-        generic = [("linearity", "vin_v"), ("linearity", "rin_kohm"), ("linearity", "ibias_na"),
-                   ("dac", "offset_untrimmed_na"), ("dac", "span_na"), ("dac", "step_max_na"),
-                   ("startup", "power_uw"), ("model", "agreement_db"), ("model", "noise_output_pa_rms"),
-                   ("model", "noise_input_pa_rms"), ("model", "noise_density_1hz_fa"),
-                   ("recovery", "overload_source_recovery_us"), ("recovery", "overload_sink_recovery_us"),
-                   ("recovery", "supply_dip_recovery_us"),
-                   ("model", "model_sigma_all_na"), ("model", "model_sigma_pair_na")]
-        for _, _, figure, reference in datasheet.MODEL_ROWS:
-            generic.append(("model", figure))
-            if isinstance(reference, tuple):
-                generic.append(reference)
-        figures += [(bench, corner, figure, 1.5 + index) for bench, figure in dict.fromkeys(generic)]
+        for name in FIGURES:
+            bench, figure = name.split(".")
+            figures.append((bench, corner, figure, 1.5 + index))
         figures += [("model", corner, f"noise_share_{rank}_pct", share) for rank, share in ((1, 40), (2, 30), (3, 20))]
     with open(record / "figures.csv", "w") as handle:
         handle.write("bench,run,figure,value\n")
         handle.writelines(f"{bench},{run},{figure},{value!r}\n" for bench, run, figure, value in figures)
 
-    write_table(curves / "dac_typical_dac_codes.dat", ["v-sweep", "iout", "ibias"],
-                [np.arange(-31.0, 32.0), np.arange(-31, 32) * 1.3e-9 / 30, np.full(63, 250e-9)])
+    for label, codes in (("up", np.arange(0.0, 32.0)), ("down", np.arange(-1.0, -32.0, -1.0))):
+        write_table(curves / f"dac_typical_dac_codes_{label}.dat", ["v-sweep", "code", "iout", "ibias"],
+                    [np.zeros(codes.size), codes, codes * 1.3e-9 / 30, np.full(codes.size, 250e-9)])
     (record / "areas.csv").write_text("cell,area_um2\ncore,114623.2404\nbias,18574.7616\ntrim_dac,54241\n"
                                       "divimo,205090\n")
     with open(record / "pins.csv", "w") as handle:
@@ -351,10 +359,18 @@ def make_root(path):
     return path
 
 
-def table_row(text, name):
+def table_row(text, name, cells=3):
+    """The cells after the Name column of the table row named name."""
     lines = text.splitlines()
-    start = lines.index(f"     - ``{name}``")
-    return [line[len("     - "):] for line in lines[start + 1:start + 4]]
+    start = lines.index(f"     - {name}")
+    return [line[len("     -"):].strip() for line in lines[start + 1:start + 1 + cells]]
+
+
+@pytest.fixture(scope="module")
+def generated(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("generated")
+    datasheet.generate(str(make_root(folder / "root")), str(folder / "out"))
+    return (folder / "out" / "datasheet.rst").read_text()
 
 
 def test_regenerating_gives_identical_output(tmp_path):
@@ -364,34 +380,101 @@ def test_regenerating_gives_identical_output(tmp_path):
     first, second = tmp_path / "first", tmp_path / "second"
     names = sorted(path.name for path in first.iterdir())
     assert names == sorted(path.name for path in second.iterdir())
-    assert "datasheet.rst" in names and "datasheet_transfer.png" in names
+    assert names == ["datasheet.rst", "datasheet_dac.png", "datasheet_model.png", "datasheet_noise.png",
+                     "datasheet_offset_temperature.png", "datasheet_transfer.png"]
     for name in names:
         assert (first / name).read_bytes() == (second / name).read_bytes(), name
     text = (first / "datasheet.rst").read_text()
     assert text.startswith(".. Generated by tools/datasheet.py")
     assert str(tmp_path) not in text and str(ROOT) not in text
+    assert max(len(line) for line in text.splitlines() if not line.startswith(("   ", ".."))) <= 78
 
 
-def test_generated_rows_carry_known_values(tmp_path):
-    root = make_root(tmp_path / "root")
-    datasheet.generate(str(root), str(tmp_path / "out"))
-    text = (tmp_path / "out" / "datasheet.rst").read_text()
-
+def test_generated_rows_carry_known_values(generated):
     # typical at vctrl_error -0.01, 0.0, 0.01 gives 1, 1.25, 1.5; fast_hot at 0.01 gives 3.5
-    assert table_row(text, "attenuation_source") == ["1.000", "1.250", "3.500"]
+    assert table_row(generated, "``attenuation_source``", 5) == ["1.000", "1.250", "3.500", "dB", "28 to 31"]
     # the over-temperature row has no nominal point at typical, so typ is the mean of 1 and 1.25
-    assert table_row(text, "offset_over_temperature") == ["1.000", "1.125 (mean)", "3.250"]
-    assert table_row(text, "linearity.vin_v") == ["1.500", "1.500", "3.500"]
-    words = " ".join(text.split())
+    assert table_row(generated, "``offset_over_temperature``", 5) == ["1.000", "1.125 (mean)", "3.250", "pA",
+                                                                       "at most 150"]
+    # a row of one value shows it under Typ alone
+    assert table_row(generated, "``nonlinearity_source_stretch``", 7) == ["", "1.000", "", "%",
+                                                                          "at most 1 (stretch)", "extracted",
+                                                                          "signoff run, record"]
+    assert table_row(generated, "``dac_offset_sigma``", 5) == ["", "2.500", "", "nA", "sigma at most 8"]
+    assert table_row(generated, "``main_figure``", 5)[-1] == "at least 500"
+    assert table_row(generated, "``model_agreement``", 6)[-1] == "model"
+    assert table_row(generated, "``linearity.vin_v``", 7) == ["1.500", "1.500", "3.500", "V", "", "extracted",
+                                                              "signoff run, record"]
+
+
+def test_figures_judged_by_a_row_are_not_repeated(generated):
+    assert "     - ``recovery.overload_source_recovery_us``" not in generated
+    assert "     - ``overload_source_recovery``" in generated
+    assert "     - ``model.noise_output_pa_rms``" in generated
+    assert "Output noise, 0.1 to 25 Hz" in generated
+
+
+def test_mismatch_rows_name_their_run(generated):
+    run = "make dac-mismatch, 4 samples"
+    lines = generated.splitlines()
+    start = lines.index("   * - Untrimmed input offset, mismatch samples")
+    assert [line[len("     -"):].strip() for line in lines[start + 1:start + 9]] == [
+        "``dac.offset_untrimmed_na``", "-9.500", "–", "7.250", "nA", "", "extracted", run]
+    assert table_row(generated, "``dac.cover_margin_pa``", 7) == ["100.0", "300.0 (mean)", "500.0", "pA", "",
+                                                                  "extracted", run]
+
+
+def test_noise_and_model_sections_carry_known_values(generated):
+    words = " ".join(generated.split())
     assert "``xp2`` (PMOS, ``xcore.x31`` in the extraction) with 40.0 %" in words
     assert "``xmaa`` or ``xmab`` (NMOS, ``xcore.x38`` in the extraction) with 30.0 %" in words
     assert "``xbias.xr1`` (rppd) with 20.0 %" in words
+    assert "bandwidth of a 20 ms integration over a 10 s record" in words
+    assert ("1.500 dB at typical, 2.500 dB at slow_cold and 3.500 dB at fast_hot, against its limit of 0.3 dB"
+            in words)
+
+    # breakdown groups first, then the model's own, with a dash where a side has no value
+    lines = generated.splitlines()
+    start = lines.index("     - Transistors, typical, schematic, 4 seeds")
+    assert lines[start + 1:start + 16] == [
+        "   * - ``all``", "     - 1.500", "     - 2.500", "     - 3.500", "     - 6.000",
+        "   * - ``pair``", "     - 1.500", "     - 2.500", "     - 3.500", "     - 3.500",
+        "   * - ``class_a``", "     - –", "     - –", "     - –", "     - 3.250"]
+
+
+def test_conditions_and_application_notes(generated):
+    words = " ".join(generated.split())
+    assert "3.0 to 3.6 V, 3.3 V typical" in words and "0 to 70 C, 27 C typical" in words
+    assert "vdd/2 within 10 mV, gate load only" in words
+    assert ("The bias, the core and the trim DAC are simulated from their extracted layouts (capacitance only), "
+            "and these figures are tagged extracted, although signoff labels") in words
+    assert "The core, the bias and the trim DAC are drawn from the kit's PCells, and their areas are" in words
+    assert "Trimmed output offset of the 3 mismatch samples" in words
+    # worst corner of the power-up rows, fast_hot
+    assert "the readout sees up to 3.00 pC" in words and "at least 3.00 us after the supply ramp" in words
+    assert "   .nodeset v(xdut.nbias)=0.72 v(xdut.pbias)={vdd-0.95}" in generated.splitlines()
+
+
+def test_macro_pins_areas_and_powerup(generated):
+    lines = generated.splitlines()
+    start = lines.index("   * - ``in``")
+    assert lines[start + 1:start + 5] == ["     - input", "     - Metal4", "     - top",
+                                          "     - Electrode current, positive into the pin"]
+    assert table_row(generated, "``divimo.area_um2``")[1] == "205090"
+    assert table_row(generated, "``trim_dac.area_um2``", 7)[-1] == "signoff run signoff/trim_dac.toml, record"
+    # min, typ and max over the corners of a row of the macro's configuration
+    assert table_row(generated, "``powerup_ready`` (macro)") == ["290.0", "290.0", "292.0"]
+    assert "     - ``tie_distance`` (macro)" not in lines
+    words = " ".join(lines)
+    assert "947.56 by 216.44 um (205090 um2, of which the three cells take 187439 um2)" in words
 
 
 @pytest.mark.parametrize("remove, message", [
-    ("runs/record/curves/dac_typical_dac_codes.dat", "dac_typical_dac_codes.dat is missing"),
+    ("runs/record/curves/dac_typical_dac_codes_down.dat", "dac_typical_dac_codes_down.dat: no such file"),
     ("runs/record/areas.csv", "areas.csv is missing"),
     ("runs/dac_mismatch.txt", "dac_mismatch.txt is missing"),
+    ("runs/mismatch_breakdown.txt", "mismatch_breakdown.txt is missing"),
+    ("runs/record/curves/model_fast_hot_noise_density.dat", "model_fast_hot_noise_density.dat is missing"),
     ("doc/core_layout.png", "core_layout.png is missing"),
 ])
 def test_missing_file_fails_and_writes_nothing(tmp_path, remove, message):
@@ -403,41 +486,41 @@ def test_missing_file_fails_and_writes_nothing(tmp_path, remove, message):
 
 
 @pytest.mark.parametrize("table, word, message", [
-    ("figures.csv", ",noise_output_pa_rms,", "model.noise_output_pa_rms"),
-    ("figures.csv", ",rin_kohm,", "linearity.rin_kohm"),
+    ("figures.csv", ",noise_output_pa_rms,", "no figure model.noise_output_pa_rms"),
+    ("figures.csv", ",rin_kohm,", "no figure linearity.rin_kohm"),
+    ("figures.csv", ",noise_share_2_pct,", "no figure model.noise_share_2_pct"),
     ("values.csv", "function_typical,", "no value of row function_typical"),
+    ("areas.csv", "bias,", "no area of bias"),
 ])
-def test_missing_figure_or_row_fails(tmp_path, table, word, message):
+def test_missing_figure_or_row_fails_and_writes_nothing(tmp_path, table, word, message):
     root = make_root(tmp_path / "root")
     path = root / "runs" / "record" / table
     lines = [line for line in path.read_text().splitlines() if word not in line]
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(datasheet.DatasheetError, match=message):
         datasheet.generate(str(root), str(tmp_path / "out"))
-
-
-@pytest.mark.parametrize("old, new, message", [
-    ("``${verdict}``", "``${verdict}`` ``${reviewer}``", "no value for placeholder reviewer"),
-    ("``${verdict}``", "``PASS``", "value verdict has no placeholder"),
-    ("Layout of the bias.", "Layout of the bias.\n\n.. image:: dac_layout.png", r"images \['dac_layout.png'\]"),
-    (".. image:: datasheet_dac.png", "", r"leaves out \['datasheet_dac.png'\]"),
-    ("@@ undrawn.one", "@@ undrawn.few\n\n@@ undrawn.one", "phrase undrawn.few is unknown to the code"),
-])
-def test_template_out_of_step_with_the_code_fails(tmp_path, old, new, message):
-    root = make_root(tmp_path / "root")
-    path = tmp_path / "datasheet.rst.in"
-    text = (ROOT / "tools" / "datasheet.rst.in").read_text()
-    assert old in text
-    path.write_text(text.replace(old, new))
-    with pytest.raises(datasheet.DatasheetError, match=message):
-        datasheet.generate(str(root), str(tmp_path / "out"), str(path))
     assert not (tmp_path / "out").exists()
 
 
-def test_missing_template_fails(tmp_path):
+@pytest.mark.parametrize("name, old, new, message", [
+    ("runs/record/figures.csv", "linearity,typical,vin_v,1.5", "linearity,typical,vin_v,1.5x",
+     r"figures.csv:\d+: value '1.5x' is not a number"),
+    ("runs/record/figures.csv", "linearity,typical,vin_v,1.5", "linearity,typical,vin_v,nan", "not finite"),
+    ("runs/record/values.csv", '"typical vctrl_error=0.0",1.25,', '"typical vctrl_error=0.0",1.25.0,',
+     r"values.csv:\d+: value '1.25.0' is not a number"),
+    ("runs/record/areas.csv", "core,114623.2404", "core,114623,2404", r"areas.csv:2: 3 fields, expected 2"),
+    ("runs/dac_mismatch.txt", "count 4, least 1.25", "count 5, least 1.25", "disagree"),
+    ("runs/record/curves/model_typical_noise_ranking.txt", "xp2", "xp2 xp3", r"noise_ranking.txt:3: cannot read"),
+    ("runs/record/source.txt", "Verdict of that run: OPEN.", "", "expected one verdict line, found 0"),
+])
+def test_garbled_record_fails_and_writes_nothing(tmp_path, name, old, new, message):
     root = make_root(tmp_path / "root")
-    with pytest.raises(datasheet.DatasheetError, match="absent.rst.in is missing"):
-        datasheet.generate(str(root), str(tmp_path / "out"), str(tmp_path / "absent.rst.in"))
+    path = root / name
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new, 1))
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.generate(str(root), str(tmp_path / "out"))
+    assert not (tmp_path / "out").exists()
 
 
 def test_stale_curve_fails(tmp_path):
@@ -445,22 +528,44 @@ def test_stale_curve_fails(tmp_path):
     path = root / "runs" / "record" / "figures.csv"
     figure = "linearity,typical,nonlinearity_source_pct,"
     path.write_text(path.read_text().replace(figure, figure + "2"))
-    with pytest.raises(datasheet.DatasheetError, match="nonlinearity"):
+    with pytest.raises(datasheet.DatasheetError, match="linearity_typical_linearity.dat gives .* source nonlinearity"):
+        datasheet.generate(str(root), str(tmp_path / "out"))
+    assert not (tmp_path / "out").exists()
+
+
+def test_noise_ranking_out_of_step_with_the_bench_fails(tmp_path):
+    root = make_root(tmp_path / "root")
+    path = root / "runs" / "record" / "figures.csv"
+    path.write_text(path.read_text().replace("noise_share_1_pct,40", "noise_share_1_pct,20"))
+    with pytest.raises(datasheet.DatasheetError, match="noise ranking gives 40 % for rank 1, the model bench 20 %"):
         datasheet.generate(str(root), str(tmp_path / "out"))
 
 
-def test_macro_pins_areas_and_powerup(tmp_path):
+@pytest.mark.parametrize("old, new, message", [
+    ("``{{ verdict }}``", "``{{ verdict }}`` ``{{ reviewer }}``", r"datasheet.rst.j2:\d+: 'reviewer' is undefined"),
+    ("``{{ verdict }}``", "``PASS``", "does not use value verdict"),
+    ('    "trim5": ("input", "Trim sign, high adds current into in, static"),\n', "", "no attribute 'trim5'"),
+    ("Layout of the bias.", "Layout of the bias.\n\n.. image:: dac_layout.png", r"images \['dac_layout.png'\]"),
+    (".. image:: datasheet_dac.png", "", r"leaves out \['datasheet_dac.png'\]"),
+    ("     - Edge\n", "", r"table headed 'Pin' has rows of \[4, 5\] cells"),
+    ("{% for pin in pins %}", "{% for pin in pins %", r"datasheet.rst.j2:\d+: unexpected '\*'"),
+])
+def test_template_out_of_step_with_the_code_fails(tmp_path, old, new, message):
     root = make_root(tmp_path / "root")
-    datasheet.generate(str(root), str(tmp_path / "out"))
-    lines = (tmp_path / "out" / "datasheet.rst").read_text().splitlines()
-    start = lines.index("   * - ``in``")
-    assert lines[start + 1:start + 4] == ["     - input", "     - Metal4", "     - top"]
-    assert table_row("\n".join(lines), "divimo.area_um2")[1] == "205090"
-    # min, typ and max over the corners of a row of the macro's configuration
-    start = lines.index("     - ``powerup_ready`` (macro)")
-    assert lines[start + 1:start + 4] == ["     - 290.0", "     - 290.0", "     - 292.0"]
-    text = " ".join(lines)
-    assert "947.56 by 216.44 um" in text
+    path = tmp_path / "datasheet.rst.j2"
+    text = (ROOT / "tools" / "datasheet.rst.j2").read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.generate(str(root), str(tmp_path / "out"), str(path))
+    assert not (tmp_path / "out").exists()
+
+
+def test_missing_template_fails(tmp_path):
+    root = make_root(tmp_path / "root")
+    with pytest.raises(datasheet.DatasheetError, match="absent.rst.j2 is missing"):
+        datasheet.generate(str(root), str(tmp_path / "out"), str(tmp_path / "absent.rst.j2"))
+    assert not (tmp_path / "out").exists()
 
 
 def test_macro_record_missing_or_out_of_step_fails(tmp_path):

@@ -15,7 +15,8 @@ CURVES = [
     ("model", "model_transfer.dat", CORNERS),
     ("model", "noise_density.dat", CORNERS),
     ("model", "noise_ranking.txt", CORNERS),
-    ("dac", "dac_codes.dat", ("typical",)),
+    ("dac", "dac_codes_up.dat", ("typical",)),
+    ("dac", "dac_codes_down.dat", ("typical",)),
 ]
 
 
