@@ -196,6 +196,8 @@ Testbench    What it runs
 linearity    DC sweep of the faradaic current, -300 to +300 nA in 25 nA steps
 dac          DC sweep of all signed codes at zero input, then a linearity sweep
              for the slope of the same run
+dac_ends     codes -31 and +31 alone at zero input, for the DAC range beyond
+             the untrimmed offset at the ``vctrl`` extremes
 trim         command (``python3 -m divimo.trim``): code search at 27 C, then
              offset and the outputs at +-25 nA at the row's temperature
 startup      operating point with the supply held on (the running state), then
@@ -222,6 +224,21 @@ readout in the first 0.5 ms (CI run, every corner). The circuit cannot reduce
 it without moving ``in`` towards the electrode's return, which only the
 closed-loop version does, so the datasheet tells integrators when the readout
 may start, and project rows hold both figures at every corner.
+
+Every code sweep (dac, dac_ends, dac_drift and the trim search) is the
+outer sweep of a nested DC analysis over a dummy source (``vrestart``), so
+that each code starts again from the ``.nodeset`` values of
+``benches/restart.spice`` for ``in``, the DAC's dump node and its ten unit
+nodes, with the logic solved first and the analog nodes released after it.
+Codes from 0 run upward and codes below 0 downward. A plain step from one
+code to the next fails in Newton whenever a steering cell turns off, because
+``select`` rises one iterate before ``deselect`` falls, the unit node floats,
+and the kit's PSP model has no voltage limiting, so the iterates run tens of
+volts off. ngspice then falls back to gmin stepping from zero, which took
+about a second a code on the extracted DAC and once ended on a stray
+operating point (see the design notes). A code whose bias probe still lies
+over 1 % from its sweep's median is solved again by an operating point of its
+own, and a run whose merged sweep still has such a code fails.
 
 Each DC testbench fails its run when the unit current, the slope or the DAC
 span is below half of its least value over process, supply and temperature

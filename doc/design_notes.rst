@@ -235,24 +235,85 @@ Start-up reference copy dead with the kick cut
 
 Simulation time of the drawn trim DAC
    With the trim DAC simulated from its extraction, one code sweep of the
-   trim and dac testbenches took about 60 s against 6.5 s on the schematic,
-   and a whole ``signoff run signoff/divimo.toml`` took 39 minutes on five
-   cores. Newton failed at 23 of the 63 code steps and ngspice fell back to
-   dynamic gmin stepping. The extraction gives every device
-   ``pre_layout=0``, which changes the overlap terms of the kit's model, and
-   with it the minimum-size steering switches ``xswin`` and ``xswdump``
-   alone cause the failures (the same 23 steps with the schematic DAC and
-   ``pre_layout=0`` on the switches only). Longer or wider switches,
-   ``itl2``, ``gshunt``, KLU and a Gray-code sweep order did not remove them,
-   and the 126 dummy units of the arrays add about as much time again. The
-   trim command now reads codes -31, 0 and +31, puts a straight line through
-   them and searches a window of seven codes around its estimate, moving on
-   while the least output lies at an end of the window, which takes 13 code
-   points instead of 66 and finds the code of the full sweep (unit test with
-   bowed transfers). The dac testbench still sweeps every code, because
-   monotonicity and the largest step need them all. With the windowed search
-   the 31 rows of ``signoff/divimo.toml`` take 18.5 minutes on eight cores,
-   and the whole of ``.ci/run`` 22 minutes.
+   dac testbench took about 30 s against 5 s on the schematic, because
+   Newton failed at 22 of the 62 code steps and ngspice fell back to
+   dynamic gmin stepping, which sets every node to zero and steps gmin down
+   from 1e-2 (about 1.3 s a code, against 0.04 s for a code that converges).
+   Every step that turns a source group off failed, and so did the
+   turn-offs of the 4-, 8- and 16-unit sink groups, while no turn-on
+   failed. In the failing iterate ``select`` has risen while ``deselect``
+   has not yet fallen, so both switches of the cell are off, the unit node
+   floats, and the kit's PSP model has no voltage limiting: after 100
+   iterations ``in`` stood at -19 V and one unit node at -116 V. Decks with
+   every node set to the new code's values except the logic, or the logic
+   except ``deselect``, failed the same way. The extraction's
+   ``pre_layout=0`` on the ten switches ``xswin`` tips the steps over (with
+   ``pre_layout=1`` on them alone 3 steps fail, and the currents agree
+   within 0.001 pA), but it does not change their DC current, so the
+   switches have no defect and stay as drawn. These did not remove the
+   failures (dac sweep at typical on one thread): itl2 of 500 (21
+   failures, 64 s), gmin and abstol of 1e-12, vntol 1e-5, pivtol and pivrel,
+   gminfactor 100, the extracted capacitors removed, spice3 gmin stepping
+   (318 s) and source stepping (364 s), both of which ended in the transient
+   operating point with currents 2.4 nA off, and ``optran`` from the failed
+   state (timestep too small at the electrode). A code sweep as a transient
+   with the trim pins stepped by 1 us edges and 1 ms a code needed about
+   170 time points a code, because the logic switches in nanoseconds and
+   the electrode settles with about 90 us, took 30 s for the first 16 codes
+   and stopped with timestep too small at code -16. Every code sweep now
+   restarts each code from the nodesets of ``benches/restart.spice`` as the
+   outer step of a nested DC analysis, which holds ``in``, the dump node
+   and the unit nodes while the logic settles, with codes from 0 upward and
+   codes below 0 downward. KLU keeps the restarts cheap (with Sparse the
+   same sweep took 9 to 11 s). The currents agree with the gmin-stepped
+   sweep within 0.08 pA at every code of the three corners and of 17
+   mismatch samples, and no code of the dac, dac_ends or dac_drift
+   testbench falls back at the corners or on the 30 samples of
+   ``signoff/divimo.toml``. The 300 samples of ``make dac-mismatch`` took
+   403 s on eight cores, against about 15 minutes before, and 21 of their
+   18,900 codes and 300 slope sweeps still fell back, in 12 samples, none
+   onto a stray solution. Their figures are the same as before: sigma
+   6.65 nA, offset -16.4 to +18.0 nA, cover margin at least 726 pA and the
+   largest step 1.70 nA. The trim search still falls back once in
+   2 of its 117 runs of ``signoff/divimo.toml``, at the first operating
+   point of the check at 0 and 70 C in sample 20, where the nodesets lie
+   further from the solution.
+
+   ``signoff run signoff/divimo.toml -j 5`` was run before and after on one
+   machine, each beside other work of up to three cores. The times per run
+   are from the run folders:
+
+   ==========  ==============================  ==============================
+   Testbench   Before: runs, gmin fallbacks,   After: runs, gmin fallbacks,
+               mean time                       mean time
+   ==========  ==============================  ==============================
+   dac         93, 3361, 48.9 s                33, 0, 8.0 s
+   dac_ends    none                            60, 0, 1.6 s
+   trim        117, 971, 13.4 s                117, 2, 4.7 s
+   dac_drift   3, 18, 9.6 s                    3, 0, 1.9 s
+   ==========  ==============================  ==============================
+
+   The spec check of the whole configuration took 1326 s before and 304 s
+   after.
+
+   The dac testbench reads every code because monotonicity, the largest
+   step, the LSB and the untrimmed offset need them all, while the row
+   ``dac_covers_offset_vctrl`` at the ``vctrl`` extremes needs only codes
+   -31 and +31, so it has the dac_ends testbench with the same definition
+   of the figure. The trim command reads codes -31, 0 and +31, puts a
+   straight line through them and searches a window of seven codes around
+   its estimate, moving on while the least output lies at an end of the
+   window, which finds the code of the full sweep (unit test with bowed
+   transfers). Every dac and trim figure of that run is the same as before
+   within 0.03 pA and 0.0001 nA.
+
+Time step of the recovery testbench
+   The recovery testbench ran its 10.4 ms transient with a largest step of
+   2 us, 6779 time points and about 50 s a run. Its figures are times to
+   within 1 % of hundreds of microseconds, and the corners of the stimulus
+   set breakpoints at every edge, so the largest step is now 10 us. At
+   typical the run takes 16 s with 1580 points, and the three recovery
+   times move by 2.6, 3.0 and 2.0 us (1517.1, 695.2 and 570.4 us before).
 
 Stray operating point in the code sweep
    The first ``make dac-mismatch`` on the extracted core, bias and trim DAC
@@ -277,7 +338,12 @@ Stray operating point in the code sweep
    samples missed on the stray point. The run again with the repaired
    testbench (``runs/dac_mismatch.txt``) gives the same sigma, offset and
    margin, solves code +6 of sample 200 again and no other code, and
-   every sample passes, with the largest step 1.70 nA in sample 268.
+   every sample passes, with the largest step 1.70 nA in sample 268. The
+   restart sweeps of ``benches/restart.spice`` no longer step gmin from
+   zero, and the run again with them solves no code again, but the guard
+   stays for a code that still falls back. The band is now checked on the
+   merged sweep, because the median of a two-code sweep moves with its
+   stray code (unit test with a stray end of the dac_ends testbench).
 
 Record of a run that kept no figures
    ``make record`` wrote the letters of a file name into

@@ -73,14 +73,14 @@ and its source, is in the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 | Whole circuit, attenuation error from 29.54 dB, typical | at most 1.5 | 0.031086 | dB | typical | met |
 | Whole circuit, attenuation error from 29.54 dB, every corner | at most 1.5 | 0.040495 | dB | slow_cold | met |
 | Model against transistors, attenuation in each direction | at most 0.3 | 0.0078974 | dB | fast_hot | met |
-| DAC span at 0 and 70 C against its 27 C value | at most 10 | 0.75302 | % | slow_cold | met |
-| Output offset after trim at 27 C, vctrl 10 mV off nominal | at most 50 | 18.964 | pA | typical temp=27 vctrl_error=-0.01 | met |
+| DAC span at 0 and 70 C against its 27 C value | at most 10 | 0.75431 | % | slow_cold | met |
+| Output offset after trim at 27 C, vctrl 10 mV off nominal | at most 50 | 18.965 | pA | typical temp=27 vctrl_error=-0.01 | met |
 | Least output magnitude for +-25 nA input, vctrl 10 mV off nominal, at 0, 27 and 70 C | at least 500 | 791.37 | pA | typical temp=0 vctrl_error=-0.01 | met |
 | DAC range beyond the untrimmed output offset, vctrl 10 mV off nominal, every mismatch sample | at least 0 | 918.12 | pA | typical vctrl_error=0.01 sample 18 | met |
 | Sigma of the untrimmed input offset over the mismatch samples | at most 8 | 6.1234 | nA | typical, sigma of 30 samples | met |
-| Time to within 1 % after a +3 uA input overload of 2 ms, at +100 nA | at most 3000 | 1807.4 | us | slow_cold | met |
-| Time to within 1 % after a -3 uA input overload of 2 ms, at -100 nA | at most 3000 | 730.07 | us | slow_cold | met |
-| Time to within 1 % after a 20 us supply dip to 2.5 V, at +100 nA | at most 1000 | 578.79 | us | slow_cold | met |
+| Time to within 1 % after a +3 uA input overload of 2 ms, at +100 nA | at most 3000 | 1804.8 | us | slow_cold | met |
+| Time to within 1 % after a -3 uA input overload of 2 ms, at -100 nA | at most 3000 | 727.28 | us | slow_cold | met |
+| Time to within 1 % after a 20 us supply dip to 2.5 V, at +100 nA | at most 1000 | 577.09 | us | slow_cold | met |
 | Charge at out in the first 0.5 ms after a 10 us supply ramp, zero input | at most 25 | 19.779 | pC | fast_hot | met |
 | Time after the supply ramp until less than 1 pC of the power-up transient remains | at most 400 | 316.55 | us | slow_cold | met |
 
@@ -107,10 +107,10 @@ Over 300 mismatch samples at typical (`make dac-mismatch`,
 input offset has a sigma of 6.65 nA and lies from -16.4 to +18.0 nA. The DAC
 covers it in every sample with at least 726 pA to spare at the output, it is
 monotonic in all 300, and its largest step is 1.70 nA at the input, so no
-sample fails a row. In one sample the code sweep first landed on a stray
-solution at one code, and the testbench now solves such a code again on its
-own (see the design notes). The 30 CI seeds give 6.12 nA, and the project row
-`dac_offset_sigma` bounds them at 8.0 nA.
+sample fails a row. Every code sweep restarts each code from the nodesets of
+`benches/restart.spice`, so the 300 samples took 403 s on eight cores and no
+code had to be solved again (see the design notes). The 30 CI seeds give
+6.12 nA, and the project row `dac_offset_sigma` bounds them at 8.0 nA.
 
 | Cell | Size | Area | Largest tie distance | Least wide-line margin |
 |---|---|---|---|---|
@@ -162,7 +162,7 @@ with all three cells extracted.
 
 The project needs ngspice, KLayout with its Python module, Magic and Netgen,
 the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy,
-matplotlib, pytest and klayout, and `signoff`, the sign-off tool that judges
+matplotlib, jinja2, pytest and klayout, and `signoff`, the sign-off tool that judges
 every figure. Only `SIGNOFF PASS` from `signoff` is signed off. Any other
 verdict, `SIGNOFF OPEN` included, is not.
 
