@@ -312,8 +312,9 @@ Time step of the recovery testbench
    2 us, 6779 time points and about 50 s a run. Its figures are times to
    within 1 % of hundreds of microseconds, and the corners of the stimulus
    set breakpoints at every edge, so the largest step is now 10 us. At
-   typical the run takes 16 s with 1580 points, and the three recovery
-   times move by 2.6, 3.0 and 2.0 us (1517.1, 695.2 and 570.4 us before).
+   typical, with core, bias and trim DAC extracted, the run takes 16 s with
+   1580 points, and the three recovery times move by 2.6, 3.0 and 2.0 us
+   (1517.1, 695.2 and 570.4 us before).
 
 Stray operating point in the code sweep
    The first ``make dac-mismatch`` on the extracted core, bias and trim DAC
