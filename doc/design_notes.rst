@@ -294,7 +294,10 @@ Simulation time of the drawn trim DAC
    ==========  ==============================  ==============================
 
    The spec check of the whole configuration took 1326 s before and 304 s
-   after.
+   after. The whole of ``.ci/run`` in a clean clone with an empty home then
+   took 394 s on eight cores, of which ``signoff run`` took 10 s for
+   ``bias``, 26 s for ``core``, 222 s for ``divimo``, 63 s for ``macro`` and
+   50 s for ``trim_dac``.
 
    The dac testbench reads every code because monotonicity, the largest
    step, the LSB and the untrimmed offset need them all, while the row
