@@ -276,8 +276,10 @@ Simulation time of the drawn trim DAC
    6.65 nA, offset -16.4 to +18.0 nA, cover margin at least 726 pA and the
    largest step 1.70 nA. The trim search still falls back once in
    2 of its 117 runs of ``signoff/divimo.toml``, at the first operating
-   point of the check at 0 and 70 C in sample 20, where the nodesets lie
-   further from the solution.
+   point of the check at 0 and 70 C in sample 20. Nodesets 50 mV below the
+   running levels gave such a fallback at typical, so these runs most
+   likely start too far from their own levels, which was not examined
+   further.
 
    ``signoff run signoff/divimo.toml -j 5`` was run before and after on one
    machine, each beside other work of up to three cores. The times per run
