@@ -1,7 +1,7 @@
 * code sweeps restart every code from these nodesets as the outer sweep of a nested dc. a
-* plain step that turns a steering cell off leaves select high and deselect low for one
-* newton iterate, the unit node floats, and without limiting in the psp model the iterates
-* run tens of volts off until ngspice falls back to gmin stepping from zero
+* plain step that turns a steering cell off raises select one newton iterate before deselect
+* falls, both switches are off, the unit node floats, and without limiting in the psp model
+* the iterates run tens of volts off until ngspice falls back to gmin stepping from zero
 vrestart restart 0 0
 rrestart restart 0 1k
 
