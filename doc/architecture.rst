@@ -230,8 +230,9 @@ outer sweep of a nested DC analysis over a dummy source (``vrestart``), so
 that each code starts again from the ``.nodeset`` values of
 ``benches/restart.spice`` for ``in``, the DAC's dump node and its ten unit
 nodes, with the logic solved first and the analog nodes released after it.
-Codes from 0 run upward and codes below 0 downward. A plain step from one
-code to the next fails in Newton whenever a steering cell turns off, because
+In the dac testbench and the trim search, codes from 0 run upward and codes
+below 0 downward. A plain step from one code to the next fails in Newton at
+most steps that turn a steering cell off, because
 ``select`` rises one iterate before ``deselect`` falls, the unit node floats,
 and the kit's PSP model has no voltage limiting, so the iterates run tens of
 volts off. ngspice then falls back to gmin stepping from zero, which took
