@@ -358,6 +358,14 @@ Record of a run that kept no figures
    list. The datasheet generator refused the record. The name is now its
    own, and a unit test records a small run with a drawn cell.
 
+Recorded DAC curve after the restart sweeps
+   Once the dac testbench wrote its codes as two restart sweeps
+   (``dac_codes_up.dat`` and ``dac_codes_down.dat``), ``make record`` stopped
+   on the missing ``dac_codes.dat``, which it copied for the datasheet's DAC
+   plot. The record now keeps both sweeps, and the datasheet generator reads
+   them back in code order through the same reader as the testbench (unit
+   test with one sweep missing).
+
 Fault run voided by a message
    The start-up post first wrote an error line when the ramped copy stayed
    dead. signoff voids a run whose post prints an error, so the planted
