@@ -1,4 +1,5 @@
 .param iin=0 vctrl_error=0 code=0
+.param double_layer=1n solution=10k
 .option gmin=1e-15 abstol=1e-15
 
 * half-supply references follow the bench supply vdd_set, as on the chip, so that
@@ -6,8 +7,8 @@
 
 * electrode, randles cell returned to half supply
 emid mid 0 vdd_set 0 0.5
-rsol mid cell 10k
-cdl cell in 1n
+rsol mid cell {solution}
+cdl cell in {double_layer}
 rct cell in 1g
 ifar cell in {iin}
 

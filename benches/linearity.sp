@@ -10,6 +10,7 @@ dc ifar -300n 300n 25n
 let iout = i(vread)
 let ibias = -i(vprobe)
 let vin = v(in)
-wrdata linearity.dat iout ibias vin
+let vctrl = v(vctrl)
+wrdata linearity.dat iout ibias vin vctrl
 .endc
 .end

@@ -16,13 +16,15 @@ op
 let ibias_on = -i(vprobe)
 wrdata startup_on.dat ibias_on
 
-* power-up: every node starts at 0 V with the supply, as on an unpowered chip
+* power-up: every node starts at 0 V with the supply, as on an unpowered chip; the closed
+* loop brings in to vctrl within milliseconds, so the run lasts 12 ms past the longest ramp
 alterparam supply_on = 0
 reset
-tran 1u 1.7m 0 2u uic
+tran 1u 13m 0 2u uic
 let ibias_ramp = -i(vprobe)
 let isupply = -i(vsupply)
 let ramp_us = v(ramp_us)
-wrdata startup.dat ibias_ramp isupply ramp_us
+let input_error = v(in) - v(vctrl)
+wrdata startup.dat ibias_ramp isupply ramp_us input_error
 .endc
 .end

@@ -9,7 +9,7 @@ from .dac import CODES, cover_margin_pa, dac_figures
 from .deck import command_inputs, run_bench, top_cell
 from .errors import MeasurementError
 from .guard import check_alive
-from .recovery import mean_over_time, recovery
+from .recovery import mean_over_time, recovery, recovery_time
 from .report import print_figures
 from .resolve import merge_solved_again, solve_again
 from .spicedata import read_table
@@ -31,22 +31,26 @@ def alive_bias(ibias):
     return ibias_na
 
 
-def input_figures(i_in, v_in):
-    """Input pin voltage at zero input, and the input resistance from the points at -25, 0 and +25 nA."""
+def input_figures(i_in, v_in, v_ctrl):
+    """Input pin voltage at zero input, the input resistance from the points at -25, 0 and +25 nA,
+    the pin's offset from vctrl at zero input, and its largest move from that offset over the sweep."""
     points = STEP * np.arange(-1, 2)
     voltages = direction(i_in, v_in, points)
     slope, _ = fit_line(points, voltages)
-    return {"vin_v": float(voltages[1]), "rin_kohm": slope / 1e3}
+    error = np.asarray(v_in) - np.asarray(v_ctrl)
+    offset = direction(i_in, error, [0.0])[0]
+    return {"vin_v": float(voltages[1]), "rin_kohm": slope / 1e3, "input_offset_mv": offset * 1e3,
+            "input_shift_mv": float(np.max(np.abs(error - offset))) * 1e3}
 
 
 def linearity(path):
-    table = read_table(os.path.join(path, "linearity.dat"), ["i-sweep", "iout", "ibias", "vin"], rows=25)
+    table = read_table(os.path.join(path, "linearity.dat"), ["i-sweep", "iout", "ibias", "vin", "vctrl"], rows=25)
     ibias_na = alive_bias(table["ibias"])
     figures = transfer_figures(table["i-sweep"], table["iout"])
     check_alive("slope", min(figures["slope_source"], figures["slope_sink"]), expected("slope"))
     del figures["least_output_pa"]
     figures["ibias_na"] = ibias_na
-    figures.update(input_figures(table["i-sweep"], table["vin"]))
+    figures.update(input_figures(table["i-sweep"], table["vin"], table["vctrl"]))
     return figures
 
 
@@ -111,8 +115,23 @@ def settle_time(time, current, start, band=0.02):
     return max(0.0, time[min(outside[-1] + 1, time.size - 1)] - start)
 
 
+INPUT_BAND = 10e-3
+
+
+def input_settle(time, error, start):
+    """Time after start until the input pin stays within INPUT_BAND of vctrl, or None when it ends outside.
+
+    The open-loop input sits a diode below vdd and never comes near vctrl, so it has no such time.
+    """
+    after = time >= start
+    if abs(error[-1]) > INPUT_BAND:
+        return None
+    # distance outside the band, offset so that recovery_time's band around INPUT_BAND is the band itself
+    return recovery_time(time[after], np.abs(error[after]) + INPUT_BAND, INPUT_BAND, band=1.0)
+
+
 def startup(path):
-    table = read_table(os.path.join(path, "startup.dat"), ["time", "ibias_ramp", "isupply", "ramp_us"])
+    table = read_table(os.path.join(path, "startup.dat"), ["time", "ibias_ramp", "isupply", "ramp_us", "input_error"])
     running = read_table(os.path.join(path, "startup_on.dat"), ["ibias_on"], rows=1)
     ramp_us = float(table["ramp_us"][0])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -128,6 +147,9 @@ def startup(path):
         "settle_us": settle_time(time, ramped, ramp_end) * 1e6,
         "ibias_na": ramped[-1] * 1e9,
     }
+    settle = input_settle(time, table["input_error"], ramp_end)
+    if settle is not None:
+        figures["input_settle_us"] = settle * 1e6
 
     # power is only meaningful once the ramped copy runs, so a dead start prints none
     if ramped[-1] * 1e9 >= expected("ibias_na") / 2:
@@ -179,28 +201,52 @@ def powerup(time, current, supply, zero, stop):
     return {"powerup_charge_pc": abs(charge) * 1e12, "powerup_ready_us": ready * 1e6}
 
 
-def function(path, edges=(1.5e-3, 2.5e-3, 3.5e-3)):
+# edges of the zero, +300 nA and -300 nA steps, as in benches/function.sp; the closed loop
+# settles in milliseconds, so every step lasts 10 ms and the zero step also holds the power-up
+EDGES = (15e-3, 25e-3, 35e-3)
+SETTLE_BAND = 0.01
+
+
+def step_settling(time, current, edge, stop, before, after):
+    """Time after edge until current stays within SETTLE_BAND of the step from before to after."""
+    window = (time >= edge) & (time < stop)
+    step = after - before
+    if not abs(step) > 0:
+        raise MeasurementError(f"no output step at {edge * 1e3:g} ms")
+    return recovery_time(time[window], current[window] - before, step, band=SETTLE_BAND)
+
+
+def function(path, edges=EDGES):
     table = read_table(os.path.join(path, "function.dat"), ["time", "iout", "ibias", "vsupply"])
     time, current = table["time"], table["iout"]
     if time[-1] < edges[-1] * 0.999:
         raise MeasurementError("transient ends before the last step settles")
     alive_bias(table["ibias"][time > 0.5e-3])
     zero = settled(time, current, 0.5e-3, edges[0])
-    source = settled(time, current, edges[0], edges[1]) - zero
-    sink = zero - settled(time, current, edges[1], edges[2])
+    high = settled(time, current, edges[0], edges[1])
+    low = settled(time, current, edges[1], edges[2])
+    source, sink = high - zero, zero - low
     errors = []
     for step in (source, sink):
         if not step > 0:
             raise MeasurementError(f"output step {step:g} A has the wrong sign, no attenuation")
         errors.append(abs(20 * np.log10(300e-9 / step) - NOMINAL_DB))
+
+    # a reading taken before the step settles fails here rather than passing unsettled
+    settling = [step_settling(time, current, edges[0], edges[1], zero, high),
+                step_settling(time, current, edges[1], edges[2], high, low)]
     figures = {
         "attenuation_error_db": max(errors),
         "function_source_db": 20 * np.log10(300e-9 / source),
         "function_sink_db": 20 * np.log10(300e-9 / sink),
+        "settle_us": max(settling) * 1e6,
     }
     figures.update(powerup(time, current, table["vsupply"], zero, edges[0]))
     return figures
 
+
+# testbenches that solve their stray codes again themselves
+CODE_SWEEPS = ("dac", "dac_ends")
 
 BENCHES = {
     "linearity": linearity,
@@ -220,7 +266,8 @@ def main(argv):
     try:
         top = top_cell(argv[2:])
         path, header = command_inputs()
-        run_bench(path, argv[1], header, os.environ["SIGNOFF_NETLIST"], top)
+        run_bench(path, argv[1], header, os.environ["SIGNOFF_NETLIST"], top,
+                  again=argv[1] not in CODE_SWEEPS)
         if argv[1] == "dac":
             codes, _, ibias = codesweep.read(path, "dac_codes", CODES)
             solve_again(path, "dac_codes", header, os.environ["SIGNOFF_NETLIST"], top, codes, ibias)

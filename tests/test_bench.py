@@ -32,8 +32,8 @@ def typical(monkeypatch):
 
 def test_floors_serve_a_corner_of_any_name(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "sf")
-    write_table(tmp_path / "linearity.dat", ["i-sweep", "iout", "ibias", "vin"],
-                [SWEEP, SWEEP / 30, np.full(25, 210e-9), np.full(25, 2.4)])
+    write_table(tmp_path / "linearity.dat", ["i-sweep", "iout", "ibias", "vin", "vctrl"],
+                [SWEEP, SWEEP / 30, np.full(25, 210e-9), np.full(25, 2.4), np.full(25, 1.65)])
     assert bench.linearity(str(tmp_path))["ibias_na"] == pytest.approx(210)
     monkeypatch.delenv("SIGNOFF_CORNER")
     assert bench.linearity(str(tmp_path))["attenuation_sink_db"] == pytest.approx(29.5424, abs=1e-3)
@@ -45,8 +45,8 @@ def test_floor_of_an_unknown_figure_fails():
 
 
 def test_linearity_from_file(tmp_path, typical):
-    write_table(tmp_path / "linearity.dat", ["i-sweep", "iout", "ibias", "vin"],
-                [SWEEP, SWEEP / 30 + 5e-12, np.full(25, 250e-9), np.full(25, 2.2)])
+    write_table(tmp_path / "linearity.dat", ["i-sweep", "iout", "ibias", "vin", "vctrl"],
+                [SWEEP, SWEEP / 30 + 5e-12, np.full(25, 250e-9), np.full(25, 2.2), np.full(25, 1.65)])
     figures = bench.linearity(str(tmp_path))
     assert figures["attenuation_source_db"] == pytest.approx(29.5424, abs=1e-3)
     assert figures["ibias_na"] == pytest.approx(250)
@@ -64,6 +64,34 @@ def test_input_resistance_and_its_sign(tmp_path, typical, name, rin_kohm):
     assert figures["attenuation_sink_db"] == pytest.approx(29.5424, abs=1e-3)
 
 
+@pytest.mark.parametrize("bump_at, shift_mv", [(0, 0.37), (24, 0.43)], ids=["sink end", "source end"])
+def test_input_offset_and_its_largest_move(tmp_path, typical, bump_at, shift_mv):
+    # 2 mV of offset, 100 ohm across the sweep (30 uV at 300 nA) and a 0.4 mV bump at one end
+    vin = 1.652 + 100 * SWEEP
+    vin[bump_at] += 0.4e-3
+    write_table(tmp_path / "linearity.dat", ["i-sweep", "iout", "ibias", "vin", "vctrl"],
+                [SWEEP, SWEEP / 30, np.full(25, 250e-9), vin, np.full(25, 1.65)])
+    figures = bench.linearity(str(tmp_path))
+    assert figures["input_offset_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["input_shift_mv"] == pytest.approx(shift_mv, abs=1e-6)
+    assert figures["rin_kohm"] == pytest.approx(0.1, rel=1e-6)
+
+
+def test_input_offset_below_vctrl_is_negative(tmp_path, typical):
+    write_table(tmp_path / "linearity.dat", ["i-sweep", "iout", "ibias", "vin", "vctrl"],
+                [SWEEP, SWEEP / 30, np.full(25, 250e-9), np.full(25, 1.647), np.full(25, 1.65)])
+    figures = bench.linearity(str(tmp_path))
+    assert figures["input_offset_mv"] == pytest.approx(-3.0, abs=1e-6)
+    assert figures["input_shift_mv"] == pytest.approx(0, abs=1e-9)
+
+
+def test_linearity_without_vctrl_fails(tmp_path, typical):
+    write_table(tmp_path / "linearity.dat", ["i-sweep", "iout", "ibias", "vin"],
+                [SWEEP, SWEEP / 30, np.full(25, 250e-9), np.full(25, 2.4)])
+    with pytest.raises(MeasurementError, match="vctrl"):
+        bench.linearity(str(tmp_path))
+
+
 def test_linearity_without_input_voltage_fails(tmp_path, typical):
     write_table(tmp_path / "linearity.dat", ["i-sweep", "iout", "ibias"],
                 [SWEEP, SWEEP / 30, np.full(25, 250e-9)])
@@ -72,16 +100,16 @@ def test_linearity_without_input_voltage_fails(tmp_path, typical):
 
 
 def test_linearity_dead_bias_fails(tmp_path, typical):
-    write_table(tmp_path / "linearity.dat", ["i-sweep", "iout", "ibias", "vin"],
-                [SWEEP, SWEEP / 30, np.full(25, 100e-9), np.full(25, 2.4)])
+    write_table(tmp_path / "linearity.dat", ["i-sweep", "iout", "ibias", "vin", "vctrl"],
+                [SWEEP, SWEEP / 30, np.full(25, 100e-9), np.full(25, 2.4), np.full(25, 1.65)])
     with pytest.raises(MeasurementError, match="dead"):
         bench.linearity(str(tmp_path))
 
 
 def test_linearity_flat_transfer_fails(tmp_path, typical):
     # a slope of 1/100 is well below half of 1/30
-    write_table(tmp_path / "linearity.dat", ["i-sweep", "iout", "ibias", "vin"],
-                [SWEEP, SWEEP / 100, np.full(25, 250e-9), np.full(25, 2.4)])
+    write_table(tmp_path / "linearity.dat", ["i-sweep", "iout", "ibias", "vin", "vctrl"],
+                [SWEEP, SWEEP / 100, np.full(25, 250e-9), np.full(25, 2.4), np.full(25, 1.65)])
     with pytest.raises(MeasurementError):
         bench.linearity(str(tmp_path))
 
@@ -190,11 +218,12 @@ def test_mean_over_time_of_a_ramp():
         bench.mean_over_time(time[:1], time[:1])
 
 
-def startup_table(path, ramped_final, on_final=250e-9, ramp_us=1.0):
-    time = np.linspace(0, 700e-6, 701)
+def startup_table(path, ramped_final, on_final=250e-9, ramp_us=1.0, input_error=None):
+    time = np.linspace(0, 13e-3, 13001)
     ramped = ramped_final * (1 - np.exp(-time / 10e-6))
-    write_table(path / "startup.dat", ["time", "ibias_ramp", "isupply", "ramp_us"],
-                [time, ramped, np.full(time.size, 4e-6), np.full(time.size, ramp_us)])
+    error = np.full(time.size, -0.85) if input_error is None else input_error(time)
+    write_table(path / "startup.dat", ["time", "ibias_ramp", "isupply", "ramp_us", "input_error"],
+                [time, ramped, np.full(time.size, 4e-6), np.full(time.size, ramp_us), error])
     write_table(path / "startup_on.dat", ["ibias_on"], [np.array([on_final])])
 
 
@@ -206,6 +235,39 @@ def test_startup_figures(tmp_path, typical, monkeypatch):
     assert figures["power_uw"] == pytest.approx(13.2)
 
 
+@pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
+def test_startup_input_settle_of_an_exponential(tmp_path, typical, monkeypatch, sign):
+    # 100 mV decaying over 1 ms after a 1 ms ramp is within 10 mV from 1 ms * ln(10) after the ramp
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    startup_table(tmp_path, 250e-9, ramp_us=1000.0,
+                  input_error=lambda time: sign * 0.1 * np.exp(-np.maximum(time - 1e-3, 0) / 1e-3))
+    figures = bench.startup(str(tmp_path))
+    assert figures["input_settle_us"] == pytest.approx(1000 * math.log(10), rel=1e-3)
+
+
+def test_startup_open_loop_input_has_no_settle_time(tmp_path, typical, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    startup_table(tmp_path, 250e-9)
+    assert "input_settle_us" not in bench.startup(str(tmp_path))
+
+
+def test_startup_input_entering_the_band_at_the_end_fails(tmp_path, typical, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    startup_table(tmp_path, 250e-9, input_error=lambda time: 0.1 * np.exp(-time / 5e-3))
+    with pytest.raises(MeasurementError, match="too short to decide"):
+        bench.startup(str(tmp_path))
+
+
+def test_startup_without_input_column_fails(tmp_path, typical, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    time = np.linspace(0, 13e-3, 1301)
+    write_table(tmp_path / "startup.dat", ["time", "ibias_ramp", "isupply", "ramp_us"],
+                [time, np.full(time.size, 250e-9), np.full(time.size, 4e-6), np.ones(time.size)])
+    write_table(tmp_path / "startup_on.dat", ["ibias_on"], [np.array([250e-9])])
+    with pytest.raises(MeasurementError, match="input_error"):
+        bench.startup(str(tmp_path))
+
+
 def test_startup_dead_ramp_prints_no_power(tmp_path, typical, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     startup_table(tmp_path, 1e-12)
@@ -214,14 +276,24 @@ def test_startup_dead_ramp_prints_no_power(tmp_path, typical, monkeypatch):
     assert "power_uw" not in figures
 
 
-def function_table(path, gain_source, gain_sink, offset=20e-12, pulse=0.0, tau=100e-6, ramp=10e-6):
-    time = np.unique(np.concatenate([np.linspace(0, 3.5e-3, 3501), np.linspace(0, 1e-3, 20001)]))
-    step = np.where(time < 1.5e-3, 0.0, np.where(time < 2.5e-3, 300e-9, -300e-9))
+def function_table(path, gain_source, gain_sink, offset=20e-12, pulse=0.0, tau=100e-6, ramp=10e-6,
+                   settle=(0.0, 0.0)):
+    """Steps of 0, +300 and -300 nA at the edges of the function testbench; each output step
+    approaches its value with the time constant of settle (source, sink)."""
+    first, second, stop = bench.EDGES
+    time = np.unique(np.concatenate([np.linspace(0, stop, 35001), np.linspace(0, 1e-3, 20001)]))
+    step = np.where(time < first, 0.0, np.where(time < second, 300e-9, -300e-9))
     gain = np.where(step >= 0, gain_source, gain_sink)
+    ideal = gain * step
+    for edge, before, constant in ((first, 0.0, settle[0]), (second, 300e-9 * gain_source, settle[1])):
+        if constant > 0:
+            after = time >= edge
+            inside = after & (time < (second if edge == first else stop))
+            ideal = np.where(inside, ideal + (before - ideal) * np.exp(-(time - edge) / constant), ideal)
     transient = np.where(time >= ramp, pulse * np.exp(-(time - ramp) / tau), 0.0)
     supply = np.minimum(time / ramp, 1.0) * 3.3
     write_table(path / "function.dat", ["time", "iout", "ibias", "vsupply"],
-                [time, offset + gain * step + transient, np.full(time.size, 250e-9), supply])
+                [time, offset + ideal + transient, np.full(time.size, 250e-9), supply])
 
 
 def test_startup_dead_running_state_fails(tmp_path, typical, monkeypatch):
@@ -274,8 +346,8 @@ def test_powerup_without_transient(tmp_path, typical):
 
 
 def test_powerup_dead_supply_fails(tmp_path, typical):
-    time = np.linspace(0, 3.5e-3, 3501)
-    step = np.where(time < 1.5e-3, 0.0, np.where(time < 2.5e-3, 300e-9, -300e-9))
+    time = np.linspace(0, bench.EDGES[-1], 3501)
+    step = np.where(time < bench.EDGES[0], 0.0, np.where(time < bench.EDGES[1], 300e-9, -300e-9))
     write_table(tmp_path / "function.dat", ["time", "iout", "ibias", "vsupply"],
                 [time, step / 30, np.full(time.size, 250e-9), np.zeros(time.size)])
     with pytest.raises(MeasurementError, match="supply"):
@@ -283,10 +355,31 @@ def test_powerup_dead_supply_fails(tmp_path, typical):
 
 
 def test_function_without_supply_column_fails(tmp_path, typical):
-    time = np.linspace(0, 3.5e-3, 3501)
+    time = np.linspace(0, bench.EDGES[-1], 3501)
     write_table(tmp_path / "function.dat", ["time", "iout", "ibias"],
                 [time, np.zeros(time.size), np.full(time.size, 250e-9)])
     with pytest.raises(MeasurementError, match="vsupply"):
+        bench.function(str(tmp_path))
+
+
+@pytest.mark.parametrize("source, sink", [(1e-3, 0.3e-3), (0.3e-3, 1e-3)], ids=["source slower", "sink slower"])
+def test_function_settling_of_the_slower_step(tmp_path, typical, source, sink):
+    # an exponential approach stays within 1 % of its step after ln(100) time constants
+    function_table(tmp_path, 1 / 30, 1 / 30, settle=(source, sink))
+    figures = bench.function(str(tmp_path))
+    assert figures["settle_us"] == pytest.approx(1e6 * max(source, sink) * math.log(100), rel=2e-3)
+    assert figures["attenuation_error_db"] == pytest.approx(0, abs=2e-3)
+
+
+def test_function_settled_steps_read_zero_settling(tmp_path, typical):
+    function_table(tmp_path, 1 / 30, 1 / 30)
+    assert bench.function(str(tmp_path))["settle_us"] == 0
+
+
+def test_function_step_still_moving_at_its_reading_fails(tmp_path, typical):
+    # 4 ms constants leave about 8 % of the step at the reading, 10 ms after the edge
+    function_table(tmp_path, 1 / 30, 1 / 30, settle=(0.3e-3, 4e-3))
+    with pytest.raises(MeasurementError, match="outside its band|too short to decide"):
         bench.function(str(tmp_path))
 
 
