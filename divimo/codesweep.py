@@ -5,9 +5,10 @@ import numpy as np
 from .errors import MeasurementError
 from .spicedata import read_table
 
-# every code is the outer step of a nested dc, so that it restarts from the nodesets of
-# benches/restart.spice; codes from 0 run upward and codes below 0 downward, because a
-# steering cell that turns off is the hard step and this order turns off half as many
+# every code is the outer step of a nested dc, so that it restarts from the nodesets of the
+# top cell's restart file (benches/restart_TOP.spice); codes from 0 run upward and codes
+# below 0 downward, because a steering cell that turns off is the hard step and this order
+# turns off half as many
 SWEEP = """dc vrestart 0 0 1 vcode {first} {last} {step}
 let code = v(code)
 let iout = i(vread)

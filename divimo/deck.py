@@ -15,7 +15,23 @@ RESTART = "benches/restart.spice"
 
 # testbench files that a bench deck may include, because they hold no cell
 TESTBENCH_FILES = (FIXTURE, RESTART)
+
+
+def restart_files(top):
+    """The restart source and the top cell's own start points, as project paths."""
+    own = f"benches/restart_{top}.spice"
+    if not os.path.isfile(project_file(own)):
+        raise MeasurementError(f"no restart file {own} for the top cell {top}")
+    return [project_file(RESTART), project_file(own)]
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted")
+
+# when newton, gmin and source stepping all fail, ngspice runs a 10 us transient and keeps its end
+# as the operating point, which is a state early in power-up and no solution of the circuit
+FELL_BACK = "Transient op started"
+
+# a shunt of 1e14 ohm from every node gives newton another path and draws under 40 fA from a
+# node at vdd, well below the picoampere figures of the testbenches
+RETRY_OPTION = "option rshunt=1e14\n"
 
 
 def project_file(name):
@@ -56,7 +72,35 @@ def run_deck(path, name, header, includes, body):
     return log
 
 
-def bench_body(name):
+def fell_back(log):
+    """True when the ngspice log shows an operating point taken from a transient."""
+    with open(log, errors="replace") as handle:
+        return FELL_BACK in handle.read()
+
+
+def with_retry_option(body):
+    """The body with RETRY_OPTION as the first line of its control section."""
+    marker = ".control\n"
+    if body.count(marker) != 1:
+        raise MeasurementError("a deck to solve again needs exactly one .control section")
+    return body.replace(marker, marker + RETRY_OPTION)
+
+
+def run_solved(path, name, header, includes, body):
+    """run_deck, and once more with a shunt on every node when an operating point fell back to a transient.
+
+    The second run writes the same tables. A second fallback fails.
+    """
+    log = run_deck(path, name, header, includes, body)
+    if not fell_back(log):
+        return log
+    log = run_deck(path, f"{name}_retry", header, includes, with_retry_option(body))
+    if fell_back(log):
+        raise MeasurementError(f"ngspice took the operating point of {name} from a transient twice, see {log}")
+    return log
+
+
+def bench_body(name, top=TOP):
     """A bench deck of benches/ without its title line and .end, for a run with the configuration's cells."""
     deck = project_file(f"benches/{name}.sp")
     if not os.path.isfile(deck):
@@ -75,15 +119,20 @@ def bench_body(name):
         name = include.group(1).strip("'\"")
         if name not in TESTBENCH_FILES:
             raise MeasurementError(f"{deck} includes {include.group(1)}; the configuration supplies every cell")
-        if name != FIXTURE:
-            kept.append(f".include {project_file(name)}")
+        if name == RESTART:
+            kept += [f".include {path}" for path in restart_files(top)]
     return "".join(line + "\n" for line in kept)
 
 
-def run_bench(path, name, header, netlist, top=TOP):
-    """Run the bench deck NAME on the configuration's cells, with the fixture and one instance of top."""
+def run_bench(path, name, header, netlist, top=TOP, again=True):
+    """Run the bench deck NAME on the configuration's cells, with the fixture and one instance of top.
+
+    A code sweep passes again=False, because it finds its stray codes itself and solves only those
+    once more, where a second run of the whole sweep may fall back at other codes.
+    """
     includes = [netlist, project_file(FIXTURE)]
-    return run_deck(path, name, header, includes, dut(top) + bench_body(name))
+    run = run_solved if again else run_deck
+    return run(path, name, header, includes, dut(top) + bench_body(name, top))
 
 
 def without_subcircuit(text, name, required=True):

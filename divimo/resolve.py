@@ -2,7 +2,7 @@ import os
 
 import numpy as np
 
-from .deck import FIXTURE, RESTART, SUPPLY, dut, project_file, run_deck
+from .deck import FIXTURE, RETRY_OPTION, SUPPLY, dut, project_file, restart_files, run_solved
 from .errors import MeasurementError
 from .spicedata import read_table
 
@@ -39,9 +39,10 @@ def solve_again(path, name, header, netlist, top, codes, ibias):
         return
     points = "".join(POINT.format(code=int(round(codes[index])), table=point_table(name, codes[index]))
                      for index in stray)
-    body = SUPPLY + dut(top) + ".control\nset wr_singlescale\nset wr_vecnames\n" + points + ".endc\n"
-    includes = [netlist, project_file(FIXTURE), project_file(RESTART)]
-    run_deck(path, f"{name}_again", header, includes, body)
+    # the sweep's own settings failed at these codes, so they are solved with a shunt on every node
+    body = SUPPLY + dut(top) + ".control\nset wr_singlescale\nset wr_vecnames\n" + RETRY_OPTION + points + ".endc\n"
+    includes = [netlist, project_file(FIXTURE)] + restart_files(top)
+    run_solved(path, f"{name}_again", header, includes, body)
 
 
 def merge_solved_again(path, name, codes, iout, ibias):

@@ -8,7 +8,7 @@ from .bench import alive_bias
 from .corners import expected
 from .dac import at_edge, estimate_code, trim_search, window
 from . import codesweep
-from .deck import FIXTURE, RESTART, SUPPLY, command_inputs, dut, project_file, run_command, run_deck, top_cell
+from .deck import FIXTURE, SUPPLY, command_inputs, dut, project_file, restart_files, run_command, run_deck, run_solved, top_cell
 from .errors import MeasurementError
 from .guard import check_alive
 from .report import print_figures
@@ -40,9 +40,10 @@ wrdata {table} iout ibias
 """
 
 
-def simulate(path, name, header, analysis, top):
-    includes = [os.environ["SIGNOFF_NETLIST"], project_file(FIXTURE), project_file(RESTART)]
-    run_deck(path, name, header, includes, SUPPLY + dut(top) + analysis)
+def simulate(path, name, header, analysis, top, again=True):
+    includes = [os.environ["SIGNOFF_NETLIST"], project_file(FIXTURE)] + restart_files(top)
+    run = run_solved if again else run_deck
+    run(path, name, header, includes, SUPPLY + dut(top) + analysis)
 
 
 def at_temperature(header, temp):
@@ -52,7 +53,7 @@ def at_temperature(header, temp):
 
 
 def sweep(path, name, header, top, codes):
-    simulate(path, name, header, SEARCH.format(sweeps=codesweep.control(name, codes)), top)
+    simulate(path, name, header, SEARCH.format(sweeps=codesweep.control(name, codes)), top, again=False)
     found, iout, ibias = codesweep.read(path, name, codes)
     solve_again(path, name, header, os.environ["SIGNOFF_NETLIST"], top, found, ibias)
     iout, ibias, _ = merge_solved_again(path, name, found, iout, ibias)

@@ -55,11 +55,21 @@ def test_bench_body_drops_title_end_and_fixture():
         bench_body("nokit")
 
 
-def test_bench_body_keeps_the_restart_nodesets():
+@pytest.mark.parametrize("top, other", [("divimo", "divimo_cl"), ("divimo_cl", "divimo")])
+def test_bench_body_keeps_the_restart_nodesets_of_its_top(top, other):
     from divimo.deck import bench_body, project_file
-    body = bench_body("dac")
+    body = bench_body("dac", top)
     assert f".include {project_file('benches/restart.spice')}\n" in body
+    assert f".include {project_file(f'benches/restart_{top}.spice')}\n" in body
+    assert f"restart_{other}.spice" not in body
     assert "fixture" not in body
+
+
+def test_bench_body_of_a_top_without_restart_file_fails():
+    from divimo.deck import bench_body
+    with pytest.raises(MeasurementError, match="no restart file"):
+        bench_body("dac", "nocell")
+    assert "restart" not in bench_body("function", "nocell")
 
 
 def test_bench_body_refuses_a_top_of_its_own(tmp_path, monkeypatch):
@@ -90,3 +100,47 @@ def test_loaded_top_has_the_instances_of_the_top():
     assert loaded[0] == plain[0]
     assert [words for words in loaded[1] if words[0].startswith("x")] == plain[1]
     assert all(words[0].startswith("cw_") for words in loaded[1] if not words[0].startswith("x"))
+
+
+def fake_runs(monkeypatch, tmp_path, logs):
+    """run_deck stand-in that writes the next log text and records each body it was given."""
+    from divimo import deck
+    bodies = []
+
+    def run(path, name, header, includes, body):
+        log = tmp_path / f"{name}.log"
+        log.write_text(logs[len(bodies)])
+        bodies.append(body)
+        return str(log)
+
+    monkeypatch.setattr(deck, "run_deck", run)
+    return bodies
+
+
+def test_run_solved_keeps_a_converged_run(monkeypatch, tmp_path):
+    from divimo import deck
+    bodies = fake_runs(monkeypatch, tmp_path, ["Note: Starting dynamic gmin stepping\n"])
+    deck.run_solved(str(tmp_path), "dac", "", [], ".control\nop\n.endc\n")
+    assert len(bodies) == 1
+
+
+def test_run_solved_runs_again_with_another_shunt(monkeypatch, tmp_path):
+    from divimo import deck
+    bodies = fake_runs(monkeypatch, tmp_path, ["Note: Transient op started\n", "converged\n"])
+    log = deck.run_solved(str(tmp_path), "dac", "", [], "x1\n.control\nop\n.endc\n")
+    assert log.endswith("dac_retry.log")
+    assert bodies[1] == f"x1\n.control\n{deck.RETRY_OPTION}op\n.endc\n"
+
+
+def test_run_solved_fails_on_a_second_fallback(monkeypatch, tmp_path):
+    from divimo import deck
+    fake_runs(monkeypatch, tmp_path, ["Note: Transient op started\n"] * 2)
+    with pytest.raises(MeasurementError, match="from a transient twice"):
+        deck.run_solved(str(tmp_path), "dac", "", [], ".control\nop\n.endc\n")
+
+
+def test_run_solved_needs_one_control_section(monkeypatch, tmp_path):
+    from divimo import deck
+    fake_runs(monkeypatch, tmp_path, ["Note: Transient op started\n"])
+    with pytest.raises(MeasurementError, match="control section"):
+        deck.run_solved(str(tmp_path), "dac", "", [], "op\n")
