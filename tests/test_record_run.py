@@ -55,6 +55,19 @@ def test_record_keeps_the_figures_beside_a_drawn_cell(tmp_path):
     assert "Verdict of that run: PASS." in (target / "source.txt").read_text()
 
 
+def test_record_of_figures_alone_needs_no_curves(tmp_path):
+    source, _ = make_run(tmp_path)
+    for bench, name, runs in record_run.CURVES:
+        for run in runs:
+            (source / "spec" / bench / run / name).unlink()
+    target = tmp_path / "record"
+    record_run.main(["record_run.py", str(source), str(target), "--no-curves"])
+    assert (target / "figures.csv").read_text().splitlines()[1] == "dac,typical,step_max_na,1.25"
+    assert not (target / "curves").exists()
+    with pytest.raises(SystemExit):
+        record_run.main(["record_run.py", str(source), str(tmp_path / "again")])
+
+
 def test_record_without_a_report_fails(tmp_path):
     source, drawn = make_run(tmp_path)
     (source / "report.json").unlink()

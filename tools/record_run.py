@@ -88,8 +88,14 @@ def pin_rows(pins, size):
 
 def main(argv):
     if len(argv) < 3:
-        fail("usage: python3 tools/record_run.py RUN_FOLDER RECORD_FOLDER [--lef MACRO_LEF] [DRAWN_RUN_FOLDER ...]")
+        fail("usage: python3 tools/record_run.py RUN_FOLDER RECORD_FOLDER [--no-curves] [--lef MACRO_LEF] "
+             "[DRAWN_RUN_FOLDER ...]")
     source, target, drawn = argv[1], argv[2], argv[3:]
+
+    # the closed-loop version has no model testbench and no datasheet yet, so it keeps figures only
+    curves = CURVES
+    if drawn[:1] == ["--no-curves"]:
+        curves, drawn = [], drawn[1:]
     lef = None
     if drawn[:1] == ["--lef"]:
         if len(drawn) < 2:
@@ -110,7 +116,7 @@ def main(argv):
     if not rows:
         fail(f"no figures in the logs under {spec}")
     copies = []
-    for bench, name, runs in CURVES:
+    for bench, name, runs in curves:
         for run in runs:
             path = os.path.join(spec, bench, run, name)
             if not os.path.isfile(path):
@@ -137,7 +143,7 @@ def main(argv):
 
     if os.path.isdir(target):
         shutil.rmtree(target)
-    os.makedirs(os.path.join(target, "curves"))
+    os.makedirs(os.path.join(target, "curves") if curves else target)
     shutil.copyfile(values, os.path.join(target, "values.csv"))
     with open(os.path.join(target, "figures.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
