@@ -158,7 +158,9 @@ Testbenches
 
 Every testbench instantiates the whole circuit through
 ``benches/fixture.spice``: the electrode as a Randles cell (10 kOhm in series
-with 1 nF, 1 GOhm and the faradaic source) returned to vdd/2, ``vctrl`` from
+with 1 nF, 1 GOhm and the faradaic source) returned to vdd/2, whose
+solution resistance and double layer are the parameters ``solution`` and
+``double_layer``, ``vctrl`` from
 vdd/2 plus ``vctrl_error`` through 50 kOhm, the readout node held at vdd/2
 through 10 kOhm with 2 pF, and the trim pins driven through 1 kOhm from a
 signed code. The testbench supply ``vdd_set`` feeds ``vdd`` through 1 Ohm, and
@@ -176,13 +178,16 @@ configuration supplies, the fixture, one instance ``xdut`` of the top cell and
 the testbench body in ``benches/NAME.sp``. The configuration lists the top cell
 with the leaves, so each configuration supplies exactly one definition of it:
 
-========================  ==========================================================
-Configuration             Top cell simulated
-========================  ==========================================================
-``signoff/divimo.toml``   ``circuits/divimo_loaded.spice``, the schematic top level
-                          with its estimated wire loads, over the extracted leaves
-``signoff/macro.toml``    the extraction of the drawn macro
-========================  ==========================================================
+=============================  ==========================================================
+Configuration                  Top cell simulated
+=============================  ==========================================================
+``signoff/divimo.toml``        ``circuits/divimo_loaded.spice``, the schematic top level
+                               with its estimated wire loads, over the extracted leaves
+``signoff/macro.toml``         the extraction of the drawn macro
+``signoff/closed_loop.toml``   ``circuits/divimo_cl.spice`` (``--top divimo_cl``), the
+                               closed-loop version's schematic top level, over the
+                               extracted bias and trim DAC and the schematic loop core
+=============================  ==========================================================
 
 ``circuits/divimo.spice`` is the same top level without the wire loads, which
 LVS compares with the drawn macro, and a unit test holds the two files to the
@@ -193,7 +198,9 @@ wrote, because ngspice would silently keep the first definition.
 ===========  =================================================================
 Testbench    What it runs
 ===========  =================================================================
-linearity    DC sweep of the faradaic current, -300 to +300 nA in 25 nA steps
+linearity    DC sweep of the faradaic current, -300 to +300 nA in 25 nA steps,
+             with the input pin against ``vctrl`` (offset at zero input and the
+             largest move over the sweep) and the input resistance
 dac          DC sweep of all signed codes at zero input, then a linearity sweep
              for the slope of the same run
 dac_ends     codes -31 and +31 alone at zero input, for the DAC range beyond
@@ -201,14 +208,21 @@ dac_ends     codes -31 and +31 alone at zero input, for the DAC range beyond
 trim         command (``python3 -m divimo.trim``): code search at 27 C, then
              offset and the outputs at +-25 nA at the row's temperature
 startup      operating point with the supply held on (the running state), then
-             a supply ramp from 0 V on every node
-function     transient from power-up with electrode steps of 0, +300 and
-             -300 nA and 10 us edges, with the charge at ``out`` in the first
-             0.5 ms after the supply ramp and the time after which less than
-             1 pC of the power-up transient remains
+             a supply ramp from 0 V on every node, 13 ms long, with the time
+             after the ramp until ``in`` stays within 10 mV of ``vctrl`` where
+             it gets there (the closed loop)
+function     transient from power-up with electrode steps of 0 (to 15 ms),
+             +300 and -300 nA (10 ms each) and 10 us edges, read over the last
+             tenth of each step, with the time after each current step until
+             the output stays within 1 % of the step, the charge at ``out`` in
+             the first 0.5 ms after the supply ramp and the time after which
+             less than 1 pC of the power-up transient remains
 dac_drift    DAC span at 0, 27 and 70 C
 recovery     transient with a 20 us supply dip to 2.5 V at +100 nA, then
-             +-3 uA overloads of 2 ms, each followed by +-100 nA
+             +-3 uA overloads of 2 ms, each followed by +-100 nA; the closed
+             loop's rows hold every step for 20 ms
+stability    command (``python3 -m divimo.stability``): AC analysis of the
+             closed loop opened at the amplifier's inverting input
 model        command (``python3 -m divimo.agreement``): the block testbenches,
              the model, the whole circuit's linearity sweep and the noise
              analysis at the same corner
@@ -226,10 +240,19 @@ closed-loop version does, so the datasheet tells integrators when the readout
 may start, and project rows hold both figures at every corner.
 
 Every code sweep (dac, dac_ends, dac_drift and the trim search) is the
-outer sweep of a nested DC analysis over a dummy source (``vrestart``), so
-that each code starts again from the ``.nodeset`` values of
-``benches/restart.spice`` for ``in``, the DAC's dump node and its ten unit
-nodes, with the logic solved first and the analog nodes released after it.
+outer sweep of a nested DC analysis over a dummy source (``vrestart`` in
+``benches/restart.spice``), so that each code starts again from the
+``.nodeset`` values of the top cell's own restart file
+(``benches/restart_divimo.spice`` or ``benches/restart_divimo_cl.spice``)
+for ``in``, the DAC's dump node and its ten unit nodes, and in the closed
+loop for ``gn``, ``gp``, ``dp`` and ``dn`` as well, with the logic solved
+first and the analog nodes released after it. The closed loop's file also
+sets a shunt of 1e13 ohm from every node to ground (``rshunt``), which moves
+its output by about 1 pA, because without it some codes of some mismatch
+samples ended on a state of early power-up (see the design notes). Every
+testbench command other than the code sweeps runs a deck once more, with a
+shunt of 1e14 ohm, when its log shows that ngspice took an operating point
+from its 10 us transient, and fails when the second run falls back again.
 In the dac testbench and the trim search, codes from 0 run upward and codes
 below 0 downward. A plain step from one code to the next fails in Newton at
 most steps that turn a steering cell off, because
@@ -239,13 +262,15 @@ volts off. ngspice then falls back to gmin stepping from zero, which took
 about a second a code on the extracted DAC and once ended on a stray
 operating point (see the design notes). A code whose bias probe still lies
 over 1 % from its sweep's median is solved again by an operating point of its
-own, and a run whose merged sweep still has such a code fails.
+own, with a shunt of 1e14 ohm on every node, and a run whose merged sweep
+still has such a code fails.
 
 Each DC testbench fails its run when the unit current, the slope or the DAC
 span is below half of its least value over process, supply and temperature
-(``divimo/corners.py``), so the same floors hold at a corner of any name. Block testbenches for the bias, the trim DAC and the
-core live in ``benches/blocks`` and run at the corner crossings with
-``make crossings``.
+(``divimo/corners.py``), so the same floors hold at a corner of any name.
+Block testbenches for the bias, the trim DAC, the core and the three blocks
+of the closed loop's core live in ``benches/blocks`` and run at the corner
+crossings with ``make crossings``.
 
 Mismatch
 --------
@@ -483,6 +508,156 @@ function testbench on the whole extraction at the three corners.
 
 .. image:: divimo_macro.png
 
+The closed-loop version
+-----------------------
+
+The closed-loop version, top cell ``divimo_cl``, has Divimo's pins and rows
+and holds ``in`` at ``vctrl`` with a loop, so ``vctrl`` sets the electrode
+potential and the electrode current does not move it. Its ratio of 30 comes
+from mirrors. It shares the bias block and the trim DAC with the open loop,
+unchanged, and puts the loop core ``loop_core`` in place of ``core``.
+
+::
+
+              +----------------- loop_amp -----------------+
+   vctrl --(+)| push half xfa/xxa/xsa, mirror xpd/xpc       |-- gn --+-- gate of xmn
+   inn ----(-)| pull half xfb/xxb/xsb, 20 pF of MIM on gn   |        | battery xbn, xbp, xbs
+              +---------------------------------------------+   gp --+-- gate of xmp
+   in --+-- source of xmn (nmos), drain on dp: 30-unit pmos diode xdp, copy xcp, fold xdn2/xcr sinks from out
+        +-- source of xmp (pmos, well on in), drain on dn: 30-unit nmos diode xdn, copy xcn, fold xdp2/xcq sources into out
+        +-- trim_dac
+
+The push-pull followers ``xmn`` and ``xmp`` of ``follower_stage`` have both
+sources on ``in``. ``xmn`` supplies ``in`` from the PMOS diode on ``dp`` and
+``xmp``, in its own well tied to ``in`` so that it has no body effect, sinks
+``in`` into the NMOS diode on ``dn``. A current into ``in`` is taken by
+``xmp`` and leaves ``out`` divided by 30: ``output_mirrors`` copies 1/30 of
+``dn`` into the PMOS fold ``xdp2``, which sources into ``out``, and 1/30 of
+``dp`` into the NMOS fold ``xdn2``, which sinks from ``out``. Each path has
+one ratio mirror and one 1:1 fold, because a direct copy would invert. At
+zero input both followers idle at ``Iq``, so each output copy carries
+``Iq / 30``, about 10 nA, and the two cancel.
+
+The battery holds ``gp`` one gate-voltage pair below ``gn``. The follower
+``xbn``, matched to ``xmn`` and with its source near ``in`` so that the body
+effect matches too, and the diode ``xbp``, matched to ``xmp`` with its well
+on its source, carry the current of the sink ``xbs`` from vdd to ``gp``.
+Feed and return are the same current, and the chain draws nothing from
+``gn``, so the amplifier does not have to absorb the difference of two
+copies. In weak inversion ``I(xmn) x I(xmp)`` stays near ``Iq`` squared,
+five times the battery current, and the idle follower keeps 140 to 206 nA
+at +-300 nA over the twelve corner crossings (follower testbench, ``make
+crossings``). ``xbs`` mirrors a diode of its own fed from ``pbias``, so the
+battery's swing at power-up does not reach ``nbias``.
+
+The loop amplifier is a class-AB transconductor of two identical NMOS
+halves. In the push half the follower ``xfa`` (gate on ``inn``) and the
+small device ``xxa`` (gate on ``vctrl``) share a source node sunk by one
+bias unit, and the PMOS mirror ``xpd``/``xpc`` copies the current of
+``xxa`` into ``gn``. The pull half has the same devices with the gates
+swapped, and ``xxb`` pulls ``gn`` directly. ``xxa`` and ``xxb`` are 1/3000
+of their followers in W/L, so each idles near 0.2 nA and the small-signal
+transconductance is about 10 nS, while a large error steers the whole bias
+unit of its half into ``gn``: 59 nA at 0.3 V and 250 nA at 1 V of error
+(loop amplifier testbench). The 20 pF on ``gn`` set the crossover, and the
+two halves' systematic offsets cancel at every corner.
+
+======================  ================================================  ==========================================
+Block                   Ports                                             Current at typical
+======================  ================================================  ==========================================
+``loop_amp``            vdd vss inp inn gn nbias                          0.5 uA, two bias units
+``follower_stage``      vdd vss in gn gp dp dn pbias                      0.3 uA each follower, 63 nA battery
+``output_mirrors``      vdd vss dp dn out                                 10 nA in each output copy
+``loop_core``           vdd vss in inn out vctrl nbias pbias              loop_amp, follower_stage, output_mirrors
+``divimo_cl``           vdd vss in out vctrl trim0 ... trim5              loop_core, bias, trim_dac
+======================  ================================================  ==========================================
+
+``inn``, the amplifier's inverting input, is a port of ``loop_core`` of its
+own and is joined to ``in`` only in ``divimo_cl``, so the stability
+testbench can open the loop there on any netlist of the loop core. The whole
+version draws 2.4 uA at typical (8.06 uW, CI run).
+
+Node voltages of the loop
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table lists the operating points of the three block testbenches at zero
+input (``make crossings``, schematic, 250 nA bias stand-in). ``in`` sits at
+vdd/2. ``gn`` is from the loop amplifier testbench, where a follower holds
+``in`` at ``vctrl``, ``gp`` from the follower testbench, and the mirror nodes
+from the output mirror testbench with 300 nA into each diode.
+
+===========  ======  ======  ======  ======  ======  ======  ======
+Corner       in      gn      gp      dp      dn      foldn   foldp
+===========  ======  ======  ======  ======  ======  ======  ======
+typical      1.650   2.556   1.059   2.467   0.707   0.675   2.464
+slow_cold    1.500   2.456   0.820   2.091   0.777   0.745   2.088
+fast_hot     1.800   2.636   1.325   2.860   0.622   0.588   2.857
+===========  ======  ======  ======  ======  ======  ======  ======
+
+All values are in volts. At slow_cold ``gn`` stays 0.54 V below vdd, and the
+amplifier keeps its full push current up to 2.91 V. ``xmn`` keeps 0.53 V of
+drain-source voltage under ``dp`` and ``xmp`` 0.68 V above ``dn`` at
++-300 nA, the least over the crossings.
+
+Stability
+~~~~~~~~~
+
+The stability testbench opens the loop at ``inn``. ``in`` reaches that gate
+through 1 GH, which closes the loop at DC and opens it in AC, and an AC
+source drives it through 1 F. The command writes an opened copy of the
+configuration's top cell with ``inn`` on an extra port, and the loop gain is
+``-v(in)/v(inn)`` from 0.1 mHz to 100 kHz. The dominant pole lies near
+7 mHz at ``gn``, and the second is the follower pole ``gm_f / (2 pi Cdl)``,
+with ``gm_f`` about 16 uS at zero input, 250 Hz at 10 nF and 2.5 kHz at the
+testbench's 1 nF. The crossover lies at 57 to 84 Hz over the corners, at
+most a third of the lowest follower pole.
+
+======================================  ===========  ===========  ===========
+Electrode, least over 0 and +-300 nA    typical      slow_cold    fast_hot
+======================================  ===========  ===========  ===========
+1 nF, 10 kOhm (testbench)               87.7 deg     87.9 deg     87.4 deg
+0.1 nF, 1 kOhm and 100 kOhm             89.2 deg     89.3 deg     89.1 deg
+10 nF, 100 kOhm                         77.5 deg     77.8 deg     77.4 deg
+10 nF, 1 kOhm                           73.6 deg     74.9 deg     72.1 deg
+DC loop gain                            80.3 dB      79.0 dB      79.4 dB
+======================================  ===========  ===========  ===========
+
+The phase margins and DC gains are from ``signoff run
+signoff/closed_loop.toml`` (schematic loop core, extracted bias and trim
+DAC). A gain margin exists only on the 10 nF, 1 kOhm electrode, where the
+phase passes -180 degrees inside the sweep, and is 46 to 50 dB there. The
+electrode is rated over this range, a double layer of 0.1 to 10 nF and a
+solution resistance of 1 to 100 kOhm.
+
+Settling
+~~~~~~~~
+
+A step of electrode current first moves ``in`` by the step over the
+followers' transconductance, and the loop pulls it back with its own time
+constant. On the way the double layer recharges through the followers, and
+that current reaches ``out``, so the output settles to 1 % of a 300 nA step
+in 2.3 to 2.7 ms (function testbench, CI run). After power-up ``in`` is within
+100 mV of ``vctrl`` within about 0.5 ms and within 10 mV after 3.7 to 5.2 ms.
+After a +-3 uA overload of 2 ms the output is back within 1 % after 6.1 to
+8.4 ms, and after a 20 us supply dip to 2.5 V after 0.6 to 3.7 ms. The
+overload stays inside the loop's range, so the recovery is again the
+double layer's recharge.
+
+Offset and trim
+~~~~~~~~~~~~~~~
+
+Each output copy idles at ``Iq / 30``, about 10 nA, so the untrimmed output
+offset is the difference of two such copies, and the amplifier's offset only
+moves ``in``. Over 300 mismatch samples (``make dac-mismatch``,
+``runs/dac_mismatch_cl.txt``, bias and trim DAC extracted, loop core
+schematic) the untrimmed offset has a sigma of 1.95 nA referred to the input,
+against 6.65 nA in the open loop, and the DAC covers it in every sample with
+at least 1133 pA to spare at the output. ``in`` now sits at vdd/2 instead of
+a diode below vdd, so the DAC's units steered to ``in`` see another drain
+voltage, and its largest step over the samples is 1.60 nA. The trimmed
+offset is at most 12.8 pA at the three corners and 28.7 pA on the 30
+samples over 0 to 70 C (CI run).
+
 Corner crossings
 ----------------
 
@@ -494,4 +669,7 @@ the transistors. Every block started and worked at each of them
 ``I_DREF`` from 85 to 121 nA, the LSB from 1.30 to 1.31 nA with ``I_DREF``
 held at 100 nA, the core attenuation from 29.50 to 29.55 dB, and the
 untrimmed core offset stayed within 102 pA at the output with the 250 nA
-bias stand-in.
+bias stand-in. The blocks of the closed loop's core worked at every crossing
+too: the loop amplifier's transconductance ran from 9.0 to 12.0 nS and its
+push at 1 V of error from 249 to 250 nA, the follower idle current from 286
+to 293 nA, and each mirror path's ratio from 29.94 to 29.98 at 300 nA.

@@ -448,3 +448,87 @@ Overload held too briefly
    input diode's drain junctions clamp ``in`` 0.4 to 0.5 V above vdd. The
    recovery testbench holds the overload for 2 ms, after which ``in`` moves
    by less than 0.1 mV over the last 0.2 ms at every corner.
+
+Closed-loop version
+-------------------
+
+Loop amplifier weak at a moderate error
+   The first amplifier took its push from an NMOS pair of devices and its
+   pull from a PMOS pair. It gave 26 nA of push and 13 nA of pull at 0.3 V
+   of error and reached 250 nA only near 0.9 V, so power-up and overload
+   still slewed slowly, and its systematic offset moved from -0.9 mV at
+   slow_cold to +7.9 mV at fast_hot because the two halves track process
+   and temperature differently. Both halves are now the same NMOS pair with
+   the gates swapped (``xfa``/``xxa`` and ``xfb``/``xxb``). The loop
+   amplifier testbench gives 59 nA at 0.3 V and 250 nA at 1 V of error, and
+   the systematic offset is within 0.09 mV of vctrl at the three corners
+   (``benches/blocks/loop_amp_tb.sp``, schematic).
+
+Battery sink on the bias line
+   With the battery sink ``xbs`` on ``nbias``, the locked start-up row read
+   122.7 us against 100 us at typical with the 1 us ramp
+   (``signoff sim signoff/closed_loop.toml startup``). At power-up ``gp``
+   slews by about 1 V while ``xbs`` is still in triode, and the channel
+   capacitance of its 4/80 um gate pushed about 5 nA into ``nbias``, which
+   moved the bias reference by 2 %. ``xbs`` now mirrors a diode of its own
+   (``xbd``) fed by a quarter unit from ``pbias`` (``xbf``), and the
+   reference settles in 18 to 22 us at the three corners.
+
+Code sweeps from the open-loop start points
+   With the nodesets of the open loop (``in`` a diode below vdd), the first
+   dac run of the closed loop fell back to gmin stepping 64 times, took
+   7.5 minutes at typical, and ended code 29 on an operating point with the
+   bias reference 10 % high. Every top cell now has its own start points
+   (``benches/restart_divimo.spice``, ``benches/restart_divimo_cl.spice``),
+   and those of the closed loop hold ``in`` at vdd/2 and the loop core's
+   nodes ``gn``, ``gp``, ``dp`` and ``dn`` near their running levels. The
+   same run then took 17 s with no fallback.
+
+Stray operating points on mismatch samples
+   The first full run of ``signoff/closed_loop.toml`` still left five fresh
+   solves on a state with the bias reference 10 to 25 % high and ``in``
+   about 0.2 V below ``vctrl``: codes 14 to 16 of sample 27 in the dac
+   testbench, code -31 of sample 10 in dac_ends, and the 70 C check of
+   sample 13 in the trim testbench, which read 32 nA of offset. Newton
+   failed from the start points, gmin and source stepping failed too, and
+   ngspice kept the end of its 10 us transient operating point, a state
+   early in power-up. Each of these was tried on the failing decks and on
+   the whole configuration: a shunt of 1e14 ohm on every node (``rshunt``)
+   mended those five but broke 16 codes of sample 15, 1e15 ohm broke
+   sample 27 again, start points on the loop core's inner nodes and the bias
+   block's labelled nets mended all but sample 27, and turning gmin and
+   source stepping off made the transient operating point more frequent and
+   wrong at slow_cold. A shunt of 1e13 ohm solved every one of these decks
+   with no fallback, so the closed loop's restart file sets it. It draws
+   0.17 pA from a node at half supply, and it moves the output of the dac
+   testbench by 0.5 to 1.0 pA on sample 15, less than the 43 pA step and
+   well inside the 50 pA offset rows. Every testbench command other than
+   the code sweeps also runs a deck once more with a shunt of 1e14 ohm when
+   its log shows a transient operating point, and fails if the rerun falls
+   back again, and a code sweep solves each code whose bias probe leaves
+   the running state again with that shunt.
+
+Recovery holds too short for the loop
+   The recovery testbench holds 4 ms after the source overload and 2 ms
+   after the sink step, the sink overload and the supply dip. The closed
+   loop pulls ``in`` back to vctrl with its small-signal time constant and
+   passes the double layer's recharge to ``out``, so its output was still
+   4 % off 2 ms after the sink step and the run failed. The closed loop's
+   recovery rows set every hold to 20 ms (``at`` of the rows), and the
+   open loop keeps its shorter and cheaper holds.
+
+Function steps shorter than the loop's settling
+   The function testbench's steps lasted 1 ms and were read 0.9 ms after
+   each edge. The closed loop settles to 1 % in 2.3 to 2.7 ms after a
+   300 nA step and needs 4 to 5 ms after power-up to bring ``in`` within
+   10 mV of vctrl. The zero step now lasts until 15 ms and each of the two
+   current steps 10 ms, for both versions, and the testbench fails a run
+   whose output is still outside 1 % of its step 7.5 ms after the edge.
+
+False operating point of the stability testbench
+   On one mismatch sample in about a hundred the operating point of the
+   opened loop fell back to the transient operating point, which ends after
+   10 us, long before the 20 pF at ``gn`` settles, and left ``in`` 210 mV
+   from vctrl. The stability testbench now fails a run whose operating
+   point leaves ``in`` more than 50 mV from vctrl, instead of measuring a
+   loop that is not at its operating point.

@@ -9,8 +9,10 @@ Each figure names its run and says whether it comes from the schematic or
 from extracted layouts. "CI run" means ``signoff run signoff/divimo.toml`` in
 ``.ci/run``. Rows up to L7 quote the CI run of their time, with the core and
 the bias extracted and the trim DAC as schematic, except where a row says
-that all three cells were extracted. Rows D1 to D7 quote the CI run with the
-core, the bias and the trim DAC extracted.
+that all three cells were extracted. Rows D3, D5 and D7 quote the CI run with
+the core, the bias and the trim DAC extracted, and rows D1, D2, D4 and D6 the
+CI run of ``signoff/closed_loop.toml``, with the bias and the trim DAC
+extracted and the loop core as a schematic.
 
 First review
 ------------
@@ -326,18 +328,31 @@ Review of the macro and closed-loop plan
        3 to 27 ms after power-up, and the battery's feed and return copies
        differ by more than it can absorb.
      - serious
-     - Open. It concerns the closed-loop version, which is not built yet
-       (``closed_loop`` in ``signoff/pending``).
-     - none yet.
+     - The loop amplifier is a class-AB transconductor of two identical
+       NMOS halves: about 10 nS at a small error, 59 nA at 0.3 V and 250 nA
+       at 1 V of error (loop amplifier testbench, schematic). The battery is
+       a follower chain (``xbn``, ``xbp``) fed by the sink ``xbs``, so its
+       feed and return are one current and it draws nothing from ``gn``.
+       ``in`` is within 10 mV of ``vctrl`` 3.7 to 5.2 ms after a 1 us or
+       1 ms supply ramp (CI run of ``signoff/closed_loop.toml``, schematic
+       loop core).
+     - project row ``input_settle`` (startup testbench, both ramps, every
+       corner); ``benches/blocks/loop_amp_tb.sp`` at the corner crossings
+       (``make crossings``).
    * - D2
      - The function testbench reads the closed loop 0.9 ms after each edge,
        before it settles.
      - serious
-     - Open for the closed-loop version, which is not built yet. The open
-       loop settles with the double layer over the input resistance (about
-       0.1 ms), so its readings 0.9 ms after each edge are settled; the
-       longer steps and the settling row come with the closed loop.
-     - none yet.
+     - The zero step of the function testbench lasts until 15 ms and the
+       +300 and -300 nA steps 10 ms each, for both versions, and the
+       testbench fails a run whose output is still outside 1 % of its step
+       7.5 ms after the edge. The output settles to 1 % in 2.3 to 2.7 ms in
+       the closed loop and in 0.47 ms in the open loop at typical (CI runs).
+       The closed loop's overload recovery is 6.1 to 8.4 ms and its supply
+       dip recovery 0.6 to 3.7 ms, with every hold of the recovery
+       testbench at 20 ms.
+     - project rows ``step_settle`` of both configurations, the function
+       rows, and the closed loop's recovery rows (CI runs).
    * - D3
      - With the trim DAC drawn, the model bench read two DAC units by their
        schematic names, which a flat extraction does not have, and
@@ -357,8 +372,16 @@ Review of the macro and closed-loop plan
      - A crossover set against the bench electrode leaves 24 to 45 degrees
        of phase margin on electrodes of 5 to 20 nF.
      - serious
-     - Open. It concerns the closed-loop version, which is not built yet.
-     - none yet.
+     - The rated electrode is 0.1 to 10 nF of double layer and 1 to
+       100 kOhm of solution resistance. The followers idle at 294 nA at
+       typical, and the 10 nS amplifier into 20 pF crosses over at 57 to
+       84 Hz. The phase margin is at least 87.4 degrees with the testbench
+       electrode and at least 72.1 degrees at the corners of the rated
+       range (fast_hot, 10 nF, 1 kOhm, +300 nA), and the DC loop gain at
+       least 79.0 dB (CI run, schematic loop core).
+     - locked row ``loop_phase_margin``; project rows
+       ``loop_phase_margin_rated_electrode`` (four electrode corners, three
+       currents, every corner) and ``loop_dc_gain``.
    * - D5
      - Every testbench included ``circuits/divimo.spice``, so a
        configuration whose extraction defines ``divimo`` again met a second
@@ -382,8 +405,15 @@ Review of the macro and closed-loop plan
        amplifier's inverting gate vanishes in a flat extraction of the loop
        core.
      - moderate
-     - Open. It concerns the closed-loop version, which is not built yet.
-     - none yet.
+     - ``inn`` is a port of ``loop_core`` of its own, joined to ``in`` only
+       in ``divimo_cl``. The stability command writes an opened copy of the
+       configuration's top cell with the loop core's ``inn`` on an extra
+       port, so it runs on whatever netlist the configuration gives for the
+       loop core. The loop core is not drawn yet, so the testbench has run
+       on the schematic only (``loop_core_layout`` in ``signoff/pending``).
+     - the stability rows (CI run); unit tests of the opened top cell on
+       small netlists, with a top defined twice, a loop core missing or
+       found twice, and a top that already uses the name ``inn``.
    * - D7
      - Without its estimated wire loads, ``circuits/divimo.spice`` would leave
        the schematic top level unloaded in every row of
