@@ -9,7 +9,7 @@ from .corners import expected
 from .deck import SUPPLY, TOP, dut, project_file, run_deck
 from .errors import MeasurementError
 from .guard import check_alive
-from .spicedata import read_table
+from .spicedata import frequency_sweep, read_table
 
 BAND = (0.1, 25.0)
 DENSITY_TABLE = "noise_density.dat"
@@ -80,14 +80,7 @@ def simulate(path, header, netlist, top=TOP):
 
 def integrated_rms(frequency, density, low, high):
     """Root of the power density integrated from low to high."""
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
-        raise MeasurementError("frequency and density must be equal 1-D arrays of two points or more")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
-        raise MeasurementError("frequency or density holds NaN or infinity")
-    if np.any(np.diff(frequency) <= 0):
-        raise MeasurementError("frequency does not rise strictly")
+    frequency, density = frequency_sweep(frequency, density, 2)
     if np.any(density < 0):
         raise MeasurementError("density is negative")
     if not frequency[0] <= low < high <= frequency[-1]:

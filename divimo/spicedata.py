@@ -70,3 +70,17 @@ def read_table(path, names, rows=None):
 
     data = np.array(table, dtype=float)
     return {name: data[:, index].copy() for name, index in columns.items()}
+
+
+def frequency_sweep(frequency, values, least, kind=float):
+    """frequency and values as arrays, once they are equal 1-D arrays of least points or more, every
+    value finite and the frequency rising strictly."""
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=kind)
+    if frequency.ndim != 1 or frequency.shape != values.shape or frequency.size < least:
+        raise MeasurementError(f"frequency and values must be equal 1-D arrays of {least} points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(values))):
+        raise MeasurementError("frequency or values hold NaN or infinity")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency does not rise strictly")
+    return frequency, values

@@ -9,7 +9,7 @@ from .deck import FIXTURE, PINS, bench_body, command_inputs, project_file, run_c
 from .errors import MeasurementError
 from .netlist import definitions
 from .report import print_figures
-from .spicedata import read_table
+from .spicedata import frequency_sweep, read_table
 
 BREAK_PORT = "inn"
 
@@ -88,14 +88,9 @@ def opened_top(netlist, top):
 
 def loop_figures(frequency, loop):
     """Margins of a loop gain sampled at rising frequencies, from a flat start to beyond unity gain."""
-    frequency = np.asarray(frequency, dtype=float)
-    loop = np.asarray(loop, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != loop.shape or frequency.size < 3:
-        raise MeasurementError("the loop gain needs at least three points and one value for each frequency")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop))):
-        raise MeasurementError("the loop gain holds a value that is not finite")
-    if not (frequency[0] > 0 and np.all(np.diff(frequency) > 0)):
-        raise MeasurementError("the frequencies must be positive and rise")
+    frequency, loop = frequency_sweep(frequency, loop, 3, complex)
+    if not frequency[0] > 0:
+        raise MeasurementError("the frequencies must be positive")
     if np.any(loop == 0):
         raise MeasurementError("the loop gain is zero at some frequency")
 

@@ -71,3 +71,23 @@ def test_wrong_row_count_raises(rows):
 
 def test_error_is_value_error():
     assert issubclass(MeasurementError, ValueError)
+
+
+def test_frequency_sweep_keeps_a_good_sweep():
+    from divimo.spicedata import frequency_sweep
+    frequency, values = frequency_sweep([1, 10, 100], [1 + 1j, 2, 3], 3, complex)
+    assert frequency.dtype == float and values.dtype == complex
+    assert values[0] == 1 + 1j
+
+
+@pytest.mark.parametrize("frequency, values, reason", [
+    ([1, 10], [1, 2], "3 points or more"),
+    ([1, 10, 100], [1, 2], "equal 1-D arrays"),
+    ([1, 10, 100], [1, float("inf"), 3], "NaN or infinity"),
+    ([1, 100, 10], [1, 2, 3], "does not rise"),
+    ([1, 1, 10], [1, 2, 3], "does not rise"),
+])
+def test_frequency_sweep_refuses_a_bad_sweep(frequency, values, reason):
+    from divimo.spicedata import frequency_sweep
+    with pytest.raises(MeasurementError, match=reason):
+        frequency_sweep(frequency, values, 3)

@@ -120,6 +120,7 @@ def test_sweep_that_starts_on_the_slope_fails():
     (FREQUENCY, np.where(FREQUENCY > 1, np.nan, two_poles(FREQUENCY))),
     (FREQUENCY, np.where(FREQUENCY > 1e4, 0, two_poles(FREQUENCY))),
     (FREQUENCY[:-1], two_poles(FREQUENCY)),
+    (np.concatenate([[0.0], FREQUENCY[1:]]), two_poles(FREQUENCY)),
 ])
 def test_unusable_sweeps_fail(frequency, loop):
     with pytest.raises(MeasurementError):
