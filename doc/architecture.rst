@@ -113,7 +113,7 @@ Block                   Ports                                             Curren
 
 The currents are from the operating points of the block testbenches at
 typical (schematic); the core testbench uses a 250 nA stand-in for the bias.
-``pbias`` is used inside the bias block only. The core takes ``nbias``, whose
+In the open loop ``pbias`` is used inside the bias block only. The core takes ``nbias``, whose
 unit is ``sg13_hv_nmos w=4u l=20u``, once, and every NMOS sink of the core
 mirrors ``nsink``.
 
@@ -566,14 +566,15 @@ two halves' systematic offsets cancel at every corner.
 Block                   Ports                                             Current at typical
 ======================  ================================================  ==========================================
 ``loop_amp``            vdd vss inp inn gn nbias                          0.5 uA, two bias units
-``follower_stage``      vdd vss in gn gp dp dn pbias                      0.3 uA each follower, 63 nA battery
+``follower_stage``      vdd vss in gn gp dp dn pbias                      0.29 uA each follower, 1/4 unit battery
 ``output_mirrors``      vdd vss dp dn out                                 10 nA in each output copy
 ``loop_core``           vdd vss in inn out vctrl nbias pbias              loop_amp, follower_stage, output_mirrors
 ``divimo_cl``           vdd vss in out vctrl trim0 ... trim5              loop_core, bias, trim_dac
 ======================  ================================================  ==========================================
 
-``inn``, the amplifier's inverting input, is a port of ``loop_core`` of its
-own and is joined to ``in`` only in ``divimo_cl``, so the stability
+The currents are from the block testbenches at typical (``make crossings``,
+schematic, 250 nA bias stand-in). ``inn``, the amplifier's inverting input, is
+a port of ``loop_core`` of its own and is joined to ``in`` only in ``divimo_cl``, so the stability
 testbench can open the loop there on any netlist of the loop core. The whole
 version draws 2.4 uA at typical (8.06 uW, CI run).
 
@@ -606,11 +607,13 @@ The stability testbench opens the loop at ``inn``. ``in`` reaches that gate
 through 1 GH, which closes the loop at DC and opens it in AC, and an AC
 source drives it through 1 F. The command writes an opened copy of the
 configuration's top cell with ``inn`` on an extra port, and the loop gain is
-``-v(in)/v(inn)`` from 0.1 mHz to 100 kHz. The dominant pole lies near
-7 mHz at ``gn``, and the second is the follower pole ``gm_f / (2 pi Cdl)``,
-with ``gm_f`` about 16 uS at zero input, 250 Hz at 10 nF and 2.5 kHz at the
-testbench's 1 nF. The crossover lies at 57 to 84 Hz over the corners, at
-most a third of the lowest follower pole.
+``-v(in)/v(inn)`` from 0.1 mHz to 100 kHz. The dominant pole is at ``gn``,
+near 7 mHz, which is the crossover over the DC gain. The second is the
+follower pole ``gm_f / (2 pi Cdl)``, with ``gm_f`` of 13.4 to 16.9 uS at zero
+input over the twelve crossings (follower testbench, ``make crossings``), about 250 Hz at 10 nF and
+2.5 kHz at the testbench's 1 nF. The crossover lies at 57 to 84 Hz with the
+testbench electrode and at 52 to 84 Hz over the rated range, at most a third
+of the lowest follower pole.
 
 ======================================  ===========  ===========  ===========
 Electrode, least over 0 and +-300 nA    typical      slow_cold    fast_hot
@@ -624,8 +627,11 @@ DC loop gain                            80.3 dB      79.0 dB      79.4 dB
 
 The phase margins and DC gains are from ``signoff run
 signoff/closed_loop.toml`` (schematic loop core, extracted bias and trim
-DAC). A gain margin exists only on the 10 nF, 1 kOhm electrode, where the
-phase passes -180 degrees inside the sweep, and is 46 to 50 dB there. The
+DAC). The phase passes -180 degrees inside the sweep only with 1 kOhm of
+solution resistance, where the gain margin is 45.8 to 49.7 dB at 10 nF and
+75.4 to 78.5 dB at 0.1 nF. With the testbench electrode and with 100 kOhm
+the phase stays above -180 degrees up to 100 kHz, so no gain margin is
+printed. The
 electrode is rated over this range, a double layer of 0.1 to 10 nF and a
 solution resistance of 1 to 100 kOhm.
 
@@ -636,8 +642,8 @@ A step of electrode current first moves ``in`` by the step over the
 followers' transconductance, and the loop pulls it back with its own time
 constant. On the way the double layer recharges through the followers, and
 that current reaches ``out``, so the output settles to 1 % of a 300 nA step
-in 2.3 to 2.7 ms (function testbench, CI run). After power-up ``in`` is within
-100 mV of ``vctrl`` within about 0.5 ms and within 10 mV after 3.7 to 5.2 ms.
+in 2.3 to 2.7 ms (function testbench, CI run). After power-up ``in`` comes
+within 10 mV of ``vctrl`` after 3.7 to 5.2 ms (startup testbench, CI run).
 After a +-3 uA overload of 2 ms the output is back within 1 % after 6.1 to
 8.4 ms, and after a 20 us supply dip to 2.5 V after 0.6 to 3.7 ms. The
 overload stays inside the loop's range, so the recovery is again the

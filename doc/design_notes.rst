@@ -458,7 +458,9 @@ Loop amplifier weak at a moderate error
    of error and reached 250 nA only near 0.9 V, so power-up and overload
    still slewed slowly, and its systematic offset moved from -0.9 mV at
    slow_cold to +7.9 mV at fast_hot because the two halves track process
-   and temperature differently. Both halves are now the same NMOS pair with
+   and temperature differently. These figures are from runs of the first
+   cut outside the repository (the loop amplifier testbench and operating
+   points of the closed loop, schematic), which were not recorded. Both halves are now the same NMOS pair with
    the gates swapped (``xfa``/``xxa`` and ``xfb``/``xxb``). The loop
    amplifier testbench gives 59 nA at 0.3 V and 250 nA at 1 V of error, and
    the systematic offset is within 0.09 mV of vctrl at the three corners
@@ -532,3 +534,10 @@ False operating point of the stability testbench
    from vctrl. The stability testbench now fails a run whose operating
    point leaves ``in`` more than 50 mV from vctrl, instead of measuring a
    loop that is not at its operating point.
+
+Input pin's move read as a missing prefix
+   ``signoff`` refused the row ``input_shift`` because the figure, 0.0048 mV
+   against a bound of 1 mV, looked like a value printed without its unit's
+   prefix. The loop holds ``in`` to a few microvolts, so the value is right,
+   and the closed loop's linearity testbench lists ``input_shift_mv`` under
+   ``as_printed``.

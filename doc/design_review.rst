@@ -373,9 +373,10 @@ Review of the macro and closed-loop plan
        of phase margin on electrodes of 5 to 20 nF.
      - serious
      - The rated electrode is 0.1 to 10 nF of double layer and 1 to
-       100 kOhm of solution resistance. The followers idle at 294 nA at
-       typical, and the 10 nS amplifier into 20 pF crosses over at 57 to
-       84 Hz. The phase margin is at least 87.4 degrees with the testbench
+       100 kOhm of solution resistance. The followers idle at 289 nA at
+       typical (follower testbench, ``make crossings``), and the 10 nS
+       amplifier into 20 pF crosses over at 52 to 84 Hz over the rated
+       range. The phase margin is at least 87.4 degrees with the testbench
        electrode and at least 72.1 degrees at the corners of the rated
        range (fast_hot, 10 nF, 1 kOhm, +300 nA), and the DC loop gain at
        least 79.0 dB (CI run, schematic loop core).

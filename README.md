@@ -267,9 +267,9 @@ phase-margin row.
 | Time to within 1 % after a 20 us supply dip to 2.5 V, at +100 nA | at most 6000 | 3672.6 | us | fast_hot dip_window_ms=20 sink_lead_ms=20 sink_window_ms=20 source_window_ms=20 | met on the schematic |
 
 The loop crosses over at 57 to 84 Hz with at least 87.4 degrees of phase
-margin on the testbench electrode and at least 72.1 degrees at the corners
-of the rated electrode (0.1 to 10 nF, 1 to 100 kOhm), and its DC gain is at
-least 79 dB. `in` stays within 0.1 mV of `vctrl` at zero input at the three
+margin on the testbench electrode, and at 52 to 84 Hz with at least 72.1
+degrees at the corners of the rated electrode (0.1 to 10 nF, 1 to
+100 kOhm), and its DC gain is at least 79 dB. `in` stays within 0.1 mV of `vctrl` at zero input at the three
 corners, and its offset has a sigma of 0.81 mV over the 30 samples; over
 +-300 nA it moves by under 5 uV, at the resolution of the DC solution, so
 the input resistance reads -2 to -16 ohm, a few ohms either way against the
